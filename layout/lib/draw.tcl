@@ -1,0 +1,476 @@
+namespace eval column {
+    variable grid 0.005
+    variable track_width 0.4
+    variable track_space 0.32
+    variable island_gap 0.6
+    variable row_gap 0.6
+    variable strap_width 0.4
+    variable strap_space 0.4
+    variable kit_min {w 0.42 l 0.5}
+}
+
+proc column::snap {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc column::rect {layer x1 y1 x2 y2} {
+    set xa [snap [expr {min($x1, $x2)}]]
+    set xb [snap [expr {max($x1, $x2)}]]
+    set ya [snap [expr {min($y1, $y2)}]]
+    set yb [snap [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc column::label_port {name index layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $name c $layer
+    port make $index
+}
+
+proc column::new_cell {name} {
+    if {[cellname list exists $name] ne "0"} {
+        error "cell $name is drawn twice"
+    }
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+}
+
+proc column::place {cell x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+}
+
+proc column::check_device {type w l nf} {
+    variable kit_min
+    if {$type ni {n p}} {
+        error "unknown device type '$type': use n or p"
+    }
+    if {![string is double -strict $w] || $w < [dict get $kit_min w]} {
+        error "finger width $w um is under the kit minimum of [dict get $kit_min w] um"
+    }
+    if {![string is double -strict $l] || $l < [dict get $kit_min l]} {
+        error "length $l um is under the kit minimum of [dict get $kit_min l] um"
+    }
+    if {![string is integer -strict $nf] || $nf < 1} {
+        error "finger count '$nf' is not a positive integer"
+    }
+}
+
+proc column::finger_pitch {l} {
+    return [expr {$l + 0.29}]
+}
+
+proc column::island_half_width {l nf} {
+    return [expr {$nf * [finger_pitch $l] / 2.0 + 0.145}]
+}
+
+# One kit device of nf fingers, with gate contacts at both ends so that the
+# cell stays centred on its diffusion. The well is drawn
+# 0.4 um past the diffusion because the generator's default without a guard
+# ring is short of the 5 V well rule.
+proc column::device_cell {type w l nf} {
+    check_device $type $w $l $nf
+    set name [string map {. p} [format "column_%sfet_w%s_l%s_nf%d" $type [snap $w] [snap $l] $nf]]
+    if {[cellname list exists $name] ne "0"} {
+        return $name
+    }
+    set parent [cellname list self]
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    set request [dict create w $w l $l nf $nf guard 0 full_metal 1 topc 1 botc 1 \
+        viasrc 100 viadrn 100 viagate 100]
+    if {$type eq "p"} {
+        set parameters [dict merge [sky130::sky130_fd_pr__pfet_g5v0d10v5_defaults] $request {sub_surround 0.4}]
+        sky130::sky130_fd_pr__pfet_g5v0d10v5_draw $parameters
+    } else {
+        set parameters [dict merge [sky130::sky130_fd_pr__nfet_g5v0d10v5_defaults] $request]
+        sky130::sky130_fd_pr__nfet_g5v0d10v5_draw $parameters
+    }
+    if {$parent ne ""} {
+        load $parent
+    }
+    return $name
+}
+
+# Distance from the diffusion edge to the centre of the gate contacts, as the
+# kit's generator draws them for each type.
+proc column::gate_contact_offset {type} {
+    if {$type eq "p"} {
+        return 0.32
+    }
+    return [dict get $sky130::ruleset gate_to_polycont]
+}
+
+proc column::track_span {count} {
+    variable track_width
+    variable track_space
+    return [expr {$count * $track_width + ($count - 1) * $track_space}]
+}
+
+proc column::via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc column::via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc column::unique {items} {
+    set seen {}
+    foreach item $items {
+        if {$item ni $seen} {
+            lappend seen $item
+        }
+    }
+    return $seen
+}
+
+# A row is a dict with type, w, l, nf and islands. Each island is a dict with
+# gate, source and drain nets, or dummy 1. Stripes alternate source and drain
+# from the left. A dummy has every terminal on the body net.
+proc column::row_nets {row body} {
+    set sd {}
+    set gates {}
+    foreach island [dict get $row islands] {
+        if {[dict exists $island dummy] && [dict get $island dummy]} {
+            continue
+        }
+        lappend sd [dict get $island source] [dict get $island drain]
+        lappend gates [dict get $island gate]
+    }
+    set sd [unique $sd]
+    set has_dummy 0
+    foreach island [dict get $row islands] {
+        if {[dict exists $island dummy] && [dict get $island dummy]} {
+            set has_dummy 1
+        }
+    }
+    if {$has_dummy} {
+        lappend sd $body
+    }
+    return [list $sd [unique $gates]]
+}
+
+proc column::row_width {row} {
+    variable island_gap
+    set count [llength [dict get $row islands]]
+    set half [island_half_width [dict get $row l] [dict get $row nf]]
+    return [expr {$count * 2.0 * $half + ($count - 1) * $island_gap}]
+}
+
+proc column::gate_bar_height {gate_count} {
+    return [expr {[track_span $gate_count] + 0.2}]
+}
+
+# Draws rows bottom up, centred on x = 0, and returns a dict with the tracks
+# (net -> list of {y x_left x_right}) and the extent of the drawing.
+proc column::draw_rows {rows body {taps 0}} {
+    variable island_gap
+    variable track_width
+    variable track_space
+    variable row_gap
+    set tracks [dict create]
+    set y_bottom 0.0
+    set x_extent 0.0
+    set y_cursor 0.0
+    set first 1
+    set strips {}
+    foreach row $rows {
+        set type [dict get $row type]
+        set w [dict get $row w]
+        set l [dict get $row l]
+        set nf [dict get $row nf]
+        check_device $type $w $l $nf
+        lassign [row_nets $row $body] sd_nets gate_nets
+        if {[track_span [llength $sd_nets]] > $w - 0.2} {
+            error "finger width $w um is too narrow for [llength $sd_nets] source and drain tracks"
+        }
+        set bar [gate_bar_height [llength $gate_nets]]
+        set contact [gate_contact_offset $type]
+        set poly_reach [expr {$contact + 0.165}]
+        if {$first} {
+            set y_centre [expr {$w / 2.0 + $poly_reach + $row_gap}]
+            set first 0
+        } else {
+            if {$taps} {
+                set strip [expr {$y_cursor + 0.75}]
+                tap_strip $type $strip [expr {max($x_extent, [row_width $row] / 2.0)}]
+                lappend strips $strip
+                set y_cursor [expr {$strip + 0.25}]
+            }
+            set y_centre [expr {$y_cursor + $row_gap + $poly_reach + $w / 2.0}]
+        }
+        set y_cursor [expr {$y_centre + $w / 2.0 + $contact - 0.115 + $bar}]
+        set pitch [finger_pitch $l]
+        set half [island_half_width $l $nf]
+        set width [row_width $row]
+        set x_extent [expr {max($x_extent, $width / 2.0)}]
+        set sd_y [dict create]
+        set base [expr {$y_centre - [track_span [llength $sd_nets]] / 2.0 + $track_width / 2.0}]
+        set index 0
+        foreach net $sd_nets {
+            dict set sd_y $net [expr {$base + $index * ($track_width + $track_space)}]
+            incr index
+        }
+        set bar_bottom [expr {$y_centre + $w / 2.0 + $contact - 0.115}]
+        set gate_y [dict create]
+        set index 0
+        foreach net $gate_nets {
+            dict set gate_y $net [expr {$bar_bottom + 0.1 + $track_width / 2.0 + $index * ($track_width + $track_space)}]
+            incr index
+        }
+        set cell [device_cell $type $w $l $nf]
+        set x [expr {-$width / 2.0 + $half}]
+        foreach island [dict get $row islands] {
+            place $cell $x $y_centre
+            set dummy [expr {[dict exists $island dummy] && [dict get $island dummy]}]
+            set left_stripe [expr {$x - $nf * $pitch / 2.0}]
+            set right_stripe [expr {$x + $nf * $pitch / 2.0}]
+            if {$dummy} {
+                rect metal1 [expr {$left_stripe - 0.115}] $bar_bottom [expr {$right_stripe + 0.115}] [expr {$bar_bottom + $bar}]
+                for {set k 0} {$k <= $nf} {incr k} {
+                    set xs [expr {$left_stripe + $k * $pitch}]
+                    rect metal1 [expr {$xs - 0.115}] [expr {$y_centre + $w / 2.0 - 0.3}] [expr {$xs + 0.115}] [expr {$bar_bottom + 0.1}]
+                    via1 $xs [dict get $sd_y $body]
+                }
+            } else {
+                set first_gate [expr {$left_stripe + $pitch / 2.0}]
+                set last_gate [expr {$right_stripe - $pitch / 2.0}]
+                rect metal1 [expr {$first_gate - $l / 2.0 + 0.02}] $bar_bottom [expr {$last_gate + $l / 2.0 - 0.02}] [expr {$bar_bottom + $bar}]
+                via1 $x [dict get $gate_y [dict get $island gate]]
+                for {set k 0} {$k <= $nf} {incr k} {
+                    set xs [expr {$left_stripe + $k * $pitch}]
+                    set net [expr {$k % 2 == 0 ? [dict get $island source] : [dict get $island drain]}]
+                    via1 $xs [dict get $sd_y $net]
+                }
+            }
+            set x [expr {$x + 2.0 * $half + $island_gap}]
+        }
+        foreach net [dict keys $sd_y] {
+            dict lappend tracks $net [list [dict get $sd_y $net] [expr {-$width / 2.0}] [expr {$width / 2.0}]]
+        }
+        foreach net [dict keys $gate_y] {
+            dict lappend tracks $net [list [dict get $gate_y $net] [expr {-$width / 2.0}] [expr {$width / 2.0}]]
+        }
+    }
+    return [dict create tracks $tracks strips $strips x_extent $x_extent y_bottom $y_bottom y_top [expr {$y_cursor + 0.6}]]
+}
+
+# Vertical metal 3 straps on both sides join every track of a net. The body
+# net is left to the guard ring. Returns the drawing extent and, for each net,
+# the left strap's rectangle for its port label.
+proc column::draw_straps {drawn body} {
+    variable strap_width
+    variable strap_space
+    variable track_width
+    set tracks [dict get $drawn tracks]
+    set nets {}
+    foreach net [dict keys $tracks] {
+        if {$net ne $body} {
+            lappend nets $net
+        }
+    }
+    set inner [expr {[dict get $drawn x_extent] + 1.0}]
+    set ports [dict create]
+    set index 0
+    foreach net $nets {
+        set offset [expr {$inner + $strap_width / 2.0 + $index * ($strap_width + $strap_space)}]
+        set ys {}
+        foreach track [dict get $tracks $net] {
+            lappend ys [lindex $track 0]
+        }
+        set y_low [expr {[tcl::mathfunc::min {*}$ys] - $track_width / 2.0}]
+        set y_high [expr {[tcl::mathfunc::max {*}$ys] + $track_width / 2.0}]
+        if {$y_high - $y_low < 1.0} {
+            set middle [expr {($y_high + $y_low) / 2.0}]
+            set y_low [expr {$middle - 0.5}]
+            set y_high [expr {$middle + 0.5}]
+        }
+        foreach side {-1 1} {
+            set xs [expr {$side * $offset}]
+            rect metal3 [expr {$xs - $strap_width / 2.0}] $y_low [expr {$xs + $strap_width / 2.0}] $y_high
+            foreach track [dict get $tracks $net] {
+                via2 $xs [lindex $track 0]
+            }
+        }
+        foreach track [dict get $tracks $net] {
+            rect metal2 [expr {-$offset - $strap_width / 2.0}] [expr {[lindex $track 0] - $track_width / 2.0}] \
+                [expr {$offset + $strap_width / 2.0}] [expr {[lindex $track 0] + $track_width / 2.0}]
+        }
+        dict set ports $net [list [expr {-$offset - $strap_width / 2.0}] $y_low [expr {-$offset + $strap_width / 2.0}] $y_high]
+        incr index
+    }
+    set outer [expr {$inner + $index * ($strap_width + $strap_space)}]
+    set body_tracks {}
+    if {[dict exists $tracks $body]} {
+        set body_tracks [dict get $tracks $body]
+    }
+    return [dict create ports $ports x_extent $outer y_bottom [dict get $drawn y_bottom] \
+        y_top [dict get $drawn y_top] body_tracks $body_tracks strips [dict get $drawn strips]]
+}
+
+# Body tracks and tap strips run out to the ring's metal 1 on both sides.
+proc column::tie_tracks {body_tracks strips ring_inner ring_width} {
+    variable track_width
+    set x_via [expr {$ring_inner + $ring_width / 2.0}]
+    foreach y $strips {
+        rect metal1 [expr {-$x_via}] [expr {$y - 0.25}] $x_via [expr {$y + 0.25}]
+    }
+    foreach track $body_tracks {
+        set y [lindex $track 0]
+        rect metal2 [expr {-$x_via - 0.2}] [expr {$y - $track_width / 2.0}] [expr {$x_via + 0.2}] [expr {$y + $track_width / 2.0}]
+        rect via1 [expr {-$x_via - 0.13}] [expr {$y - 0.13}] [expr {-$x_via + 0.13}] [expr {$y + 0.13}]
+        rect via1 [expr {$x_via - 0.13}] [expr {$y - 0.13}] [expr {$x_via + 0.13}] [expr {$y + 0.13}]
+    }
+}
+
+# Device sizes come from the xschem netlist: instance -> dict of nets, model,
+# W, L and nf, with W the total width.
+proc column::read_netlist {path} {
+    if {![file exists $path]} {
+        error "netlist $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set text [regsub -all {\n\+} $text " "]
+    set devices [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![regexp -nocase {^x} $line] || ![regexp {sky130_fd_pr__(n|p)fet_g5v0d10v5} $line -> type]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set model_index [lsearch -regexp $words {^sky130_fd_pr__}]
+        set entry [dict create type $type nets [lrange $words 1 [expr {$model_index - 1}]]]
+        foreach word [lrange $words [expr {$model_index + 1}] end] {
+            if {[regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+                dict set entry [string tolower $key] $value
+            }
+        }
+        foreach key {w l nf} {
+            if {![dict exists $entry $key] || ![string is double -strict [dict get $entry $key]]} {
+                error "device [lindex $words 0] in $path has no numeric $key"
+            }
+        }
+        dict set devices [string range [lindex $words 0] 1 end] $entry
+    }
+    if {[dict size $devices] == 0} {
+        error "netlist $path holds no 5 V device"
+    }
+    return $devices
+}
+
+proc column::finger_width {device} {
+    return [expr {double([dict get $device w]) / [dict get $device nf]}]
+}
+
+proc column::write_gds {cell path} {
+    load $cell
+    file mkdir [file dirname $path]
+    gds write $path
+}
+
+# Tap, local interconnect and metal 1 each as four overlapping sides, so the
+# loop is closed by construction. Contacts stop short of the corners.
+proc column::ring_loop {tap contact x1 y1 x2 y2 width} {
+    set outer_x1 [expr {$x1 - $width}]
+    set outer_y1 [expr {$y1 - $width}]
+    set outer_x2 [expr {$x2 + $width}]
+    set outer_y2 [expr {$y2 + $width}]
+    set sides [list \
+        [list $outer_x1 $outer_y1 $outer_x2 $y1] \
+        [list $outer_x1 $y2 $outer_x2 $outer_y2] \
+        [list $outer_x1 $outer_y1 $x1 $outer_y2] \
+        [list $x2 $outer_y1 $outer_x2 $outer_y2]]
+    foreach layer [list $tap locali metal1] {
+        foreach side $sides {
+            rect $layer {*}$side
+        }
+    }
+    set half 0.085
+    set middle_bottom [expr {$y1 - $width / 2.0}]
+    set middle_top [expr {$y2 + $width / 2.0}]
+    set middle_left [expr {$x1 - $width / 2.0}]
+    set middle_right [expr {$x2 + $width / 2.0}]
+    foreach layer [list $contact viali] {
+        foreach y [list $middle_bottom $middle_top] {
+            rect $layer [expr {$x1 + 0.2}] [expr {$y - $half}] [expr {$x2 - 0.2}] [expr {$y + $half}]
+        }
+        foreach x [list $middle_left $middle_right] {
+            rect $layer [expr {$x - $half}] [expr {$y1 + 0.2}] [expr {$x + $half}] [expr {$y2 - 0.2}]
+        }
+    }
+}
+
+# Half of each unit count is spread evenly over the left half, the odd unit
+# (if any) sits in the middle, and the right half mirrors the left.
+proc column::centroid_order {counts} {
+    set keyed {}
+    set device 0
+    set centre {}
+    foreach count $counts {
+        set half [expr {$count / 2}]
+        for {set k 0} {$k < $half} {incr k} {
+            lappend keyed [list [expr {($k + 0.5) / $half}] $device]
+        }
+        if {$count % 2} {
+            set centre $device
+        }
+        incr device
+    }
+    set left {}
+    foreach item [lsort -real -index 0 [lsort -integer -index 1 $keyed]] {
+        lappend left [lindex $item 1]
+    }
+    return [concat $left $centre [lreverse $left]]
+}
+
+proc column::unit_count {device unit_fingers} {
+    set nf [dict get $device nf]
+    if {$nf % $unit_fingers != 0} {
+        error "finger count $nf is not a whole number of $unit_fingers-finger units"
+    }
+    return [expr {$nf / $unit_fingers}]
+}
+
+# A reference instance: the primitive inside its guard ring, body tracks tied
+# to the ring, and every port labelled again in the top cell.
+proc column::reference_cell {name core ring ports} {
+    set margin 1.0
+    set x [expr {[dict get $core x_extent] + $margin}]
+    set y1 [expr {[dict get $core y_bottom] - $margin}]
+    set y2 [expr {[dict get $core y_top] + $margin}]
+    set guard [column::${ring}_ring ${name}_ring [expr {-$x}] $y1 $x $y2]
+    column::new_cell $name
+    place [dict get $core cell] 0 0
+    place [dict get $guard cell] 0 0
+    tie_tracks [dict get $core body_tracks] [dict get $core strips] $x [dict get $guard width]
+    set index 1
+    foreach net $ports {
+        label_port $net $index metal3 {*}[dict get $core ports $net]
+        incr index
+    }
+    label_port body $index metal1 [expr {-$x - [dict get $guard width]}] $y1 [expr {-$x}] $y2
+}
+
+# A well or substrate tie across the rows, 0.5 um tall, so that no diffusion
+# lies farther from a tap than the latch-up rules allow.
+proc column::tap_strip {type y half_width} {
+    if {$type eq "p"} {
+        lassign {mvnsd mvnsc} tap contact
+    } else {
+        lassign {mvpsd mvpsc} tap contact
+    }
+    foreach layer [list $tap locali metal1] {
+        rect $layer [expr {-$half_width}] [expr {$y - 0.25}] $half_width [expr {$y + 0.25}]
+    }
+    foreach layer [list $contact viali] {
+        rect $layer [expr {-$half_width + 0.2}] [expr {$y - 0.085}] [expr {$half_width - 0.2}] [expr {$y + 0.085}]
+    }
+}

@@ -1,0 +1,65 @@
+# Low-voltage cascode mirror. ratio lists the units of the reference and of
+# each output. The mirror row and the cascode row hold the same palindrome of
+# units, so every device shares the row's centroid, with a dummy at each end.
+proc column::mirror {name parameters} {
+    set defaults {type n w 1 l 1 cascode_l 1 nf 2 ratio {1 1} outputs {out} \
+        in in cascode cascode source source body body}
+    set request [dict merge $defaults $parameters]
+    foreach key [dict keys $parameters] {
+        if {![dict exists $defaults $key]} {
+            error "mirror has no parameter '$key'"
+        }
+    }
+    dict with request {}
+    column::check_device $type $w $l $nf
+    column::check_device $type $w $cascode_l $nf
+    if {[llength $ratio] < 2} {
+        error "ratio '$ratio' needs the reference and at least one output"
+    }
+    if {[llength $outputs] != [llength $ratio] - 1} {
+        error "[llength $outputs] output names for [expr {[llength $ratio] - 1}] outputs"
+    }
+    set odd 0
+    foreach units $ratio {
+        if {![string is integer -strict $units] || $units < 1} {
+            error "ratio entry '$units' is not a positive integer"
+        }
+        incr odd [expr {$units % 2}]
+    }
+    if {$odd > 1} {
+        error "ratio '$ratio' has $odd odd unit counts; a common centroid in one row allows one"
+    }
+    set names [list $in {*}$outputs]
+    set middles {}
+    foreach net $names {
+        if {$net eq $in} {
+            lappend middles mid_ref
+        } elseif {[string match out_* $net]} {
+            lappend middles mid_[string range $net 4 end]
+        } else {
+            lappend middles mid_$net
+        }
+    }
+    set order [column::centroid_order $ratio]
+    set dummy [dict create dummy 1]
+    set mirror_islands [list $dummy]
+    set cascode_islands [list $dummy]
+    foreach device $order {
+        lappend mirror_islands [dict create gate $in source $source drain [lindex $middles $device]]
+        lappend cascode_islands [dict create gate $cascode source [lindex $middles $device] drain [lindex $names $device]]
+    }
+    lappend mirror_islands $dummy
+    lappend cascode_islands $dummy
+    set layout_rows [list \
+        [dict create type $type w $w l $l nf $nf islands $mirror_islands] \
+        [dict create type $type w $w l $cascode_l nf $nf islands $cascode_islands]]
+    column::new_cell $name
+    set drawn [column::draw_rows $layout_rows $body]
+    set straps [column::draw_straps $drawn $body]
+    set index 1
+    foreach net [list $in {*}$outputs $cascode $source] {
+        column::label_port $net $index metal3 {*}[dict get $straps ports $net]
+        incr index
+    }
+    return [dict merge $straps [dict create cell $name]]
+}

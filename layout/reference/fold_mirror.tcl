@@ -1,0 +1,11 @@
+set devices [column::read_netlist build/xschem/fold_mirror.spice]
+set unit_fingers 2
+set ratio {}
+foreach name {MREF MA MB} {
+    lappend ratio [column::unit_count [dict get $devices $name] $unit_fingers]
+}
+set reference [dict get $devices MREF]
+set core [column::mirror fold_mirror_core [dict create type n \
+    w [column::finger_width $reference] l [dict get $reference l] \
+    cascode_l [dict get $devices MCREF l] nf $unit_fingers ratio $ratio outputs {out_a out_b}]]
+column::reference_cell fold_mirror $core ptap {in out_a out_b cascode source}

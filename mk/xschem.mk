@@ -1,0 +1,17 @@
+XSCHEM_CELLS = input_pair fold_mirror load_mirror nwell_ring_ref ptap_ring_ref
+XSCHEM_RCFILE = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_NETLIST = xschem -n -s -q -x --rcfile $(XSCHEM_RCFILE) --tcl 'set undo_type memory; set lvs_netlist 1'
+
+.PHONY: netlists
+netlists: $(XSCHEM_CELLS:%=build/xschem/%.spice)
+
+# xschem exits 0 when a symbol is not found and leaves only a comment in
+# place of the device, so the output is checked before it is kept.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@rm -f $@ $@.tmp
+	@test -f $(XSCHEM_RCFILE) || { echo "$@: no xschemrc at $(XSCHEM_RCFILE)" >&2; exit 1; }
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	$(XSCHEM_NETLIST) -o $(@D) -N $(@F).tmp $< </dev/null || { rm -f $@.tmp; exit 1; }
+	@grep -q '^\.subckt $* ' $@.tmp || { echo "$@: no .subckt $* line" >&2; rm -f $@.tmp; exit 1; }
+	@! grep -q 'IS MISSING' $@.tmp || { echo "$@: missing symbol" >&2; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
