@@ -20,13 +20,14 @@ build/gds/%.gds: layout/reference/%.tcl build/xschem/%.spice $(LAYOUT_SOURCES)
 signoff: layouts netlists
 	signoff run signoff/column.toml
 
-own-tests:
+own-tests: netlists
 	@mkdir -p build/tests
 	@rm -f build/tests/*.result build/tests/summary
 	magic -dnull -noconsole -rcfile $(MAGICRC) tests/generators.tcl > build/tests/generators.log 2>&1 \
 		|| { cat build/tests/generators.log; exit 1; }
 	@grep -E "^==== .* FAILED|Total" build/tests/generators.log || true
-	@tclsh tests/summary.tcl build/tests generators
+	tclsh tests/bench_checks.tcl
+	@tclsh tests/summary.tcl build/tests generators bench_checks
 
 test: own-tests signoff
 

@@ -100,8 +100,26 @@ test netlist-empty {a netlist without a 5 V device} {
 
 test netlist-sizes {sizes and nets of a continued device line} {
     set device [dict get [column::read_netlist tests/cases/pair_netlist.spice] MA]
-    list [dict get $device nets] [dict get $device w] [column::finger_width $device]
-} {{drain_a gate_a source body} 320 10.0}
+    list [dict get $device nets] [dict get $device w] [column::finger_width $device] [dict get $device fingers]
+} {{drain_a gate_a source body} 320 10.0 32}
+
+test netlist-multiplied {a repeated one-finger device} {
+    set device [dict get [column::read_netlist tests/cases/pair_netlist.spice] MB]
+    list [column::finger_width $device] [dict get $device fingers]
+} {10.0 32}
+
+test netlist-vector {the fingers of a vector instance add up} {
+    set device [dict get [column::read_netlist tests/cases/vector_netlist.spice] MA]
+    list [column::finger_width $device] [dict get $device fingers]
+} {10.0 3}
+
+test netlist-vector-unequal {instances of one vector with unequal widths} {
+    refusal {column::read_netlist tests/cases/unequal_vector_netlist.spice}
+} {instances of MA in tests/cases/unequal_vector_netlist.spice differ in w}
+
+test netlist-bad-count {a device with a fractional m} {
+    refusal {column::read_netlist tests/cases/fractional_netlist.spice}
+} {device XM1 in tests/cases/fractional_netlist.spice has m=1.5, not a positive integer}
 
 test netlist-fraction {a width that does not divide evenly by the fingers} {
     column::finger_width {w 16 nf 3}

@@ -44,10 +44,10 @@ N 700 -50 700 0 {}
 N 700 -100 700 -50 {}
 N 580 -100 700 -100 {}
 N 700 -50 720 -50 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 1 {name=MREF
-W=16
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 1 {name=MREF[1:0]
+W=8
 L=2
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -58,10 +58,10 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -100 0 1 {name=MCREF
-W=16
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -100 0 1 {name=MCREF[1:0]
+W=8
 L=1
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -72,10 +72,10 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 0 0 0 {name=MA
-W=128
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 0 0 0 {name=MA[15:0]
+W=8
 L=2
-nf=16
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -86,10 +86,10 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 -100 0 0 {name=MCA
-W=128
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 -100 0 0 {name=MCA[15:0]
+W=8
 L=1
-nf=16
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -100,10 +100,10 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 0 0 0 {name=MB
-W=128
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 0 0 0 {name=MB[15:0]
+W=8
 L=2
-nf=16
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -114,10 +114,10 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -100 0 0 {name=MCB
-W=128
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -100 0 0 {name=MCB[15:0]
+W=8
 L=1
-nf=16
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -18,10 +18,10 @@ N -180 30 -180 80 {}
 N -300 80 -180 80 {}
 N 180 30 180 80 {}
 N 180 80 300 80 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 0 0 0 {name=MA
-W=320
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 0 0 0 {name=MA[31:0]
+W=10
 L=1
-nf=32
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -32,10 +32,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 1 {name=MB
-W=320
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 1 {name=MB[31:0]
+W=10
 L=1
-nf=32
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -32,10 +32,10 @@ N 380 0 380 50 {}
 N 380 50 380 100 {}
 N 260 100 380 100 {}
 N 380 50 400 50 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 1 {name=MREF
-W=32
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 1 {name=MREF[3:0]
+W=8
 L=2
-nf=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -46,10 +46,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 100 0 1 {name=MCREF
-W=32
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 100 0 1 {name=MCREF[3:0]
+W=8
 L=1
-nf=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -60,10 +60,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 0 0 0 {name=MOUT
-W=32
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 0 0 0 {name=MOUT[3:0]
+W=8
 L=2
-nf=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -74,10 +74,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 100 0 0 {name=MCOUT
-W=32
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 100 0 0 {name=MCOUT[3:0]
+W=8
 L=1
-nf=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

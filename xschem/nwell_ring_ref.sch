@@ -10,10 +10,10 @@ N 20 -60 140 -60 {}
 N 20 0 140 0 {}
 N 20 30 20 60 {}
 N 20 60 140 60 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1
-W=4
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1[1:0]
+W=2
 L=1
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -329,8 +329,11 @@ proc column::tie_tracks {body_tracks strips ring_inner ring_width} {
     }
 }
 
-# Device sizes come from the xschem netlist: instance -> dict of nets, model,
-# W, L and nf, with W the total width.
+# Device sizes come from the xschem netlist: instance -> dict of nets, type,
+# w, l, nf, m and fingers. W is the width of one device of nf fingers. The
+# schematics draw a vector of one-finger instances, such as MA[31:0], so that
+# each finger gets its own mismatch and corner shift as in the layout, and the
+# fingers of a vector add up here.
 proc column::read_netlist {path} {
     if {![file exists $path]} {
         error "netlist $path is missing"
@@ -353,12 +356,31 @@ proc column::read_netlist {path} {
                 dict set entry [string tolower $key] $value
             }
         }
-        foreach key {w l nf} {
+        if {![dict exists $entry m]} {
+            dict set entry m 1
+        }
+        foreach key {w l nf m} {
             if {![dict exists $entry $key] || ![string is double -strict [dict get $entry $key]]} {
                 error "device [lindex $words 0] in $path has no numeric $key"
             }
         }
-        dict set devices [string range [lindex $words 0] 1 end] $entry
+        foreach key {nf m} {
+            if {![string is integer -strict [dict get $entry $key]] || [dict get $entry $key] < 1} {
+                error "device [lindex $words 0] in $path has $key=[dict get $entry $key], not a positive integer"
+            }
+        }
+        dict set entry fingers [expr {[dict get $entry nf] * [dict get $entry m]}]
+        set name [regsub {\[\d+\]$} [string range [lindex $words 0] 1 end] ""]
+        if {[dict exists $devices $name]} {
+            set known [dict get $devices $name]
+            foreach key {type nets w l nf} {
+                if {[dict get $known $key] ne [dict get $entry $key]} {
+                    error "instances of $name in $path differ in $key"
+                }
+            }
+            dict set entry fingers [expr {[dict get $known fingers] + [dict get $entry fingers]}]
+        }
+        dict set devices $name $entry
     }
     if {[dict size $devices] == 0} {
         error "netlist $path holds no 5 V device"
@@ -432,7 +454,7 @@ proc column::centroid_order {counts} {
 }
 
 proc column::unit_count {device unit_fingers} {
-    set nf [dict get $device nf]
+    set nf [dict get $device fingers]
     if {$nf % $unit_fingers != 0} {
         error "finger count $nf is not a whole number of $unit_fingers-finger units"
     }
@@ -472,5 +494,25 @@ proc column::tap_strip {type y half_width} {
     }
     foreach layer [list $contact viali] {
         rect $layer [expr {-$half_width + 0.2}] [expr {$y - 0.085}] [expr {$half_width - 0.2}] [expr {$y + 0.085}]
+    }
+}
+
+# The mirror draws every unit at one finger width, and each cascode with as
+# many units as the device below it.
+proc column::check_mirror_devices {devices pairs} {
+    set width {}
+    foreach pair $pairs {
+        lassign $pair mirror cascode
+        foreach name $pair {
+            set finger [finger_width [dict get $devices $name]]
+            if {$width eq ""} {
+                set width $finger
+            } elseif {abs($finger - $width) > 1e-9} {
+                error "device $name has $finger um fingers, not $width um"
+            }
+        }
+        if {[dict get $devices $mirror fingers] != [dict get $devices $cascode fingers]} {
+            error "cascode $cascode has a different finger count from $mirror"
+        }
     }
 }

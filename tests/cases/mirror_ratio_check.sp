@@ -1,0 +1,51 @@
+fold_mirror and load_mirror ratio at 1.5 V by a separate operating point, tt, 27 C
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.include ../../build/xschem/fold_mirror.spice
+.include ../../build/xschem/load_mirror.spice
+
+Vsupply vdd 0 3.0
+
+Ifold_reference vdd fold_in 5u
+Ifold_bias vdd fold_cascode 5u
+Xfold_bias fold_cascode fold_cascode 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=3 nf=1
+Xfold fold_in fold_a fold_b fold_cascode 0 0 fold_mirror
+Vfold_a fold_a 0 1.5
+Vfold_b fold_b 0 1.5
+
+Iload_reference load_in 0 10u
+Iload_bias load_cascode 0 5u
+Xload_bias load_cascode load_cascode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=6 L=3 nf=1
+Xload load_in load_out load_cascode vdd vdd load_mirror
+Vload vdd load_out 1.5
+
+.control
+set num_threads=1
+op
+* both sources take the output current in at their negative terminal
+let fold_a_ua = -1e6 * i(vfold_a)
+let fold_b_ua = -1e6 * i(vfold_b)
+let load_ua = -1e6 * i(vload)
+let fold_a_pct = 100 * (fold_a_ua / 40 - 1)
+let fold_b_pct = 100 * (fold_b_ua / 40 - 1)
+let load_pct = 100 * (load_ua / 10 - 1)
+print fold_a_ua fold_b_ua load_ua fold_a_pct fold_b_pct load_pct
+* fold_mid_pct and load_mid_pct of the mirror bench at tt
+let bench_fold_mid_pct = 0.03694
+let bench_load_mid_pct = 0.072326
+* a difference that can't be computed stays large and fails
+let fold_difference = 1e9
+let load_difference = 1e9
+let fold_difference = abs(fold_a_pct - bench_fold_mid_pct)
+let load_difference = abs(load_pct - bench_load_mid_pct)
+print fold_difference load_difference
+* one thousandth of a percentage point, far below a factor of two or a swapped sign
+if fold_difference > 0.001 | load_difference > 0.001
+  echo "mirror_ratio_check: FAIL"
+  quit 1
+end
+echo "mirror_ratio_check: pass"
+quit 0
+.endc
+.end

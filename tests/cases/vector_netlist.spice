@@ -1,0 +1,5 @@
+.subckt pair gate_a drain_a source body
+XMA[2] drain_a gate_a source body sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 m=1
+XMA[1] drain_a gate_a source body sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 m=1
+XMA[0] drain_a gate_a source body sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 m=1
+.ends
