@@ -164,7 +164,11 @@ The fix column ends with the sections of the plan that carry the fix.
        weaker to let the fault fail (*Integrator*, *Budgets*).
      - The tail_quarter fault, which must fail spec row settling (planned).
        Open under ``unbuilt:fault:tail_quarter`` and
-       ``column:spec:settling``.
+       ``column:spec:settling``. The reference input pair at 30 µA a side
+       reaches a gm/Id of 19.4 V⁻¹ at tt and 27 °C in
+       ``tests/cases/pair_offset_check.sp``, just short of the target, so the
+       sizing study (``unbuilt:study:sizing``) has to show whether the target
+       holds for this device at 85 °C.
 
 Later cases
 ===========

@@ -135,3 +135,92 @@ segments over its rows, when a mirror's ratio holds a count that is not a
 positive integer or more than one odd count, when a parameter is unknown, and
 when a finger is too narrow for the tracks that its row needs. The tests in
 ``tests/generators.tcl`` hold one case for each.
+
+Characterisation
+================
+
+Two benches measure the matched primitives on the extracted netlists of the
+reference instances. Their rows are in ``signoff/column.toml`` and run at
+VDD 3.0 V, the supply with the least headroom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - Figure
+     - Limit
+   * - pair_offset
+     - ``benches/pair_offset.sp``
+     - input offset of input_pair, mean plus and minus 3σ of 40 samples at tt
+     - ±5 mV
+   * - fold_mirror_ratio
+     - ``benches/mirror_ratio.sp``
+     - largest error of either fold_mirror output against eight times its
+       reference, over 0.5 V to 2.5 V of output at every corner
+     - 1%
+   * - load_mirror_ratio
+     - ``benches/mirror_ratio.sp``
+     - largest error of the load_mirror output against its reference, over
+       the same range and corners
+     - 1%
+
+The pair bench biases input_pair as in the integrator, with a 60 uA tail, both
+gates at VREF of 0.5 V and both drains held at 0.4 V, and finds the
+differential input at which the drain currents are equal. The mirror bench
+feeds each reference from a current source at 5 uA a unit, takes each cascode
+bias from a diode-connected kit device in the bench, and sweeps the outputs.
+
+Derivation of the limits
+------------------------
+
+The pair's offset moves the integrator's reset level away from VREF, and with
+it the whole 2.0 V output range, while every stage after the integrator is
+planned for exactly 0.5 V to 2.5 V. CDS cancels the offset itself, so the limit
+only has to keep this shift small against the ranges. A 3σ offset of 5 mV is
+0.25% of the swing and a quarter of the 20 mV residual offset that the
+specification allows at the channel output.
+
+Each fold_mirror output sinks 40 uA, of which 30 uA is the input pair's half
+of the tail, so the cascode branch carries only the remaining 10 uA and any
+error of the sink appears four times larger in the branch. A 1% limit keeps
+the branch within 4% of its plan, which holds the output stage's slew and the
+cascode's gm close to the values that the OTA budget of 120 uA was sized with.
+The load mirror carries the branch current itself, so the same 1% keeps the
+two halves of the OTA's output stage within 0.1 uA of each other.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/column.toml`` on the
+extracted layouts at commit 2d19b30.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst figure
+     - Where
+   * - pair_offset
+     - −2.69 mV and +2.69 mV
+     - tt, 40 samples
+   * - fold_mirror_ratio
+     - 0.084%
+     - ff_cold
+   * - load_mirror_ratio
+     - 0.370%
+     - ss_cold
+
+Each schematic draws its devices as a vector of one-finger instances, such as
+``MA[31:0]``, because the kit scales both its mismatch and its corner shift of
+threshold with the width of one device. A schematic that drew each device as
+one instance of many fingers gave fold_mirror an error of 0.7% at ss_cold that
+the layout does not have, and one that repeated a finger with ``m`` gave every
+finger the same mismatch draw and a pair offset five times too large.
+
+The benches' figures were computed once more by a second route, kept in
+``tests/cases`` and run by ``make test``. For the pair, the drain-current
+difference at zero input divided by its slope gives −0.632 mV for sample 1 at
+tt, against −0.632 mV from the bench, and the slope of 581 uS is the pair's gm.
+For the mirrors, a separate operating point at 1.5 V gives the same errors as
+the bench to within 0.001 percentage points.

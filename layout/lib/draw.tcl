@@ -516,3 +516,23 @@ proc column::check_mirror_devices {devices pairs} {
         }
     }
 }
+
+# One device inside a guard ring, so that LVS of the ring has a device to match.
+proc column::single_device_reference {name type ring} {
+    set device [dict get [read_netlist build/xschem/$name.spice] M1]
+    new_cell ${name}_core
+    set drawn [draw_rows [list [dict create type $type w [finger_width $device] \
+        l [dict get $device l] nf [dict get $device fingers] \
+        islands [list [dict create gate gate source source drain drain]]]] body]
+    set core [dict merge [draw_straps $drawn body] [dict create cell ${name}_core]]
+    reference_cell $name $core $ring {gate drain source}
+}
+
+proc column::check_ring {x1 y1 x2 y2 width} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "ring box $x1 $y1 $x2 $y2 is empty"
+    }
+    if {$width < 0.29} {
+        error "ring width $width um is under the 0.29 um that a tap contact needs"
+    }
+}

@@ -1,12 +1,7 @@
 # One closed loop of n-tap, local interconnect and metal 1 around the box,
 # inside an n-well that covers the box too.
 proc column::nwell_ring {name x1 y1 x2 y2 {width 0.6}} {
-    if {$x2 <= $x1 || $y2 <= $y1} {
-        error "ring box $x1 $y1 $x2 $y2 is empty"
-    }
-    if {$width < 0.29} {
-        error "ring width $width um is under the 0.29 um that a tap contact needs"
-    }
+    column::check_ring $x1 $y1 $x2 $y2 $width
     column::new_cell $name
     column::rect nwell [expr {$x1 - $width - 0.5}] [expr {$y1 - $width - 0.5}] [expr {$x2 + $width + 0.5}] [expr {$y2 + $width + 0.5}]
     column::ring_loop mvnsd mvnsc $x1 $y1 $x2 $y2 $width

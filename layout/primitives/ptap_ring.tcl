@@ -1,11 +1,6 @@
 # One closed loop of p-tap, local interconnect and metal 1 around the box.
 proc column::ptap_ring {name x1 y1 x2 y2 {width 0.6}} {
-    if {$x2 <= $x1 || $y2 <= $y1} {
-        error "ring box $x1 $y1 $x2 $y2 is empty"
-    }
-    if {$width < 0.29} {
-        error "ring width $width um is under the 0.29 um that a tap contact needs"
-    }
+    column::check_ring $x1 $y1 $x2 $y2 $width
     column::new_cell $name
     column::ring_loop mvpsd mvpsc $x1 $y1 $x2 $y2 $width
     column::label_port body 1 metal1 [expr {$x1 - $width}] $y1 $x1 $y2

@@ -1,7 +1,1 @@
-set device [dict get [column::read_netlist build/xschem/nwell_ring_ref.spice] M1]
-column::new_cell nwell_ring_ref_core
-set drawn [column::draw_rows [list [dict create type p w [column::finger_width $device] \
-    l [dict get $device l] nf [dict get $device fingers] \
-    islands [list [dict create gate gate source source drain drain]]]] body]
-set core [dict merge [column::draw_straps $drawn body] {cell nwell_ring_ref_core}]
-column::reference_cell nwell_ring_ref $core nwell {gate drain source}
+column::single_device_reference nwell_ring_ref p nwell
