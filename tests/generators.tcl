@@ -117,6 +117,10 @@ test netlist-vector-unequal {instances of one vector with unequal widths} {
     refusal {column::read_netlist tests/cases/unequal_vector_netlist.spice}
 } {instances of MA in tests/cases/unequal_vector_netlist.spice differ in w}
 
+test netlist-repeated {a device name that is not a vector appears twice} {
+    refusal {column::read_netlist tests/cases/repeated_netlist.spice}
+} {device MA appears twice in tests/cases/repeated_netlist.spice}
+
 test netlist-bad-count {a device with a fractional m} {
     refusal {column::read_netlist tests/cases/fractional_netlist.spice}
 } {device XM1 in tests/cases/fractional_netlist.spice has m=1.5, not a positive integer}

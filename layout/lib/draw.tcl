@@ -370,8 +370,12 @@ proc column::read_netlist {path} {
             }
         }
         dict set entry fingers [expr {[dict get $entry nf] * [dict get $entry m]}]
-        set name [regsub {\[\d+\]$} [string range [lindex $words 0] 1 end] ""]
+        set instance [string range [lindex $words 0] 1 end]
+        set name [regsub {\[\d+\]$} $instance ""]
         if {[dict exists $devices $name]} {
+            if {$name eq $instance} {
+                error "device $name appears twice in $path"
+            }
             set known [dict get $devices $name]
             foreach key {type nets w l nf} {
                 if {[dict get $known $key] ne [dict get $entry $key]} {
