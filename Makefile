@@ -1,5 +1,5 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := input_pair fold_mirror load_mirror nwell_ring_ref ptap_ring_ref
+CELLS := $(sort $(basename $(notdir $(wildcard layout/reference/*.tcl))))
 LAYOUT_SOURCES := layout/make_cell.tcl layout/lib/draw.tcl $(wildcard layout/primitives/*.tcl)
 
 .PHONY: all layouts netlists signoff test own-tests clean
@@ -8,6 +8,7 @@ LAYOUT_SOURCES := layout/make_cell.tcl layout/lib/draw.tcl $(wildcard layout/pri
 all: layouts signoff
 
 include mk/xschem.mk
+include mk/layout_check.mk
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
@@ -20,16 +21,25 @@ build/gds/%.gds: layout/reference/%.tcl build/xschem/%.spice $(LAYOUT_SOURCES)
 signoff: layouts netlists
 	signoff run signoff/column.toml
 
-own-tests: netlists
+own-tests: netlists layouts
 	@mkdir -p build/tests
 	@rm -f build/tests/*.result build/tests/summary
+	tclsh tests/layout_check.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) tests/generators.tcl > build/tests/generators.log 2>&1 \
 		|| { cat build/tests/generators.log; exit 1; }
 	@grep -E "^==== .* FAILED|Total" build/tests/generators.log || true
+	magic -dnull -noconsole -rcfile $(MAGICRC) tests/tgate_tests.tcl > build/tests/tgate_tests.log 2>&1 \
+		|| { cat build/tests/tgate_tests.log; exit 1; }
+	@grep -E "^==== .* FAILED|Total" build/tests/tgate_tests.log || true
+	magic -dnull -noconsole -rcfile $(MAGICRC) tests/cap_array_tests.tcl > build/tests/cap_array_tests.log 2>&1 \
+		|| { cat build/tests/cap_array_tests.log; exit 1; }
+	@grep -E "^==== .* FAILED|Total" build/tests/cap_array_tests.log || true
 	tclsh tests/bench_checks.tcl
-	@tclsh tests/summary.tcl build/tests generators bench_checks
+	tclsh tests/bench_logic.tcl > build/tests/bench_logic.log 2>&1 || { cat build/tests/bench_logic.log; exit 1; }
+	@grep -E "^==== .* FAILED|Total" build/tests/bench_logic.log || true
+	@tclsh tests/summary.tcl build/tests generators tgate_tests cap_array_tests bench_checks bench_logic layout_check
 
-test: own-tests signoff
+test: own-tests check-layout signoff
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-XSCHEM_CELLS = input_pair fold_mirror load_mirror nwell_ring_ref ptap_ring_ref
+XSCHEM_CELLS = $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 XSCHEM_RCFILE = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_NETLIST = xschem -n -s -q -x --rcfile $(XSCHEM_RCFILE) --tcl 'set undo_type memory; set lvs_netlist 1'
 

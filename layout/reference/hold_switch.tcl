@@ -1,0 +1,1 @@
+column::tgate_reference hold_switch 1

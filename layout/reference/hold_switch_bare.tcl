@@ -1,0 +1,1 @@
+column::tgate_reference hold_switch_bare 0

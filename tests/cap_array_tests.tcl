@@ -1,0 +1,322 @@
+package require tcltest
+namespace import tcltest::test tcltest::cleanupTests
+tcltest::configure -verbose {fail error}
+
+source layout/lib/draw.tcl
+foreach file [lsort [glob layout/primitives/*.tcl]] {
+    source $file
+}
+
+proc refusal {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "accepted"
+}
+
+# netlists written for the reader's cases
+set cases build/tests/cap_array
+file mkdir $cases
+proc netlist {name lines} {
+    global cases
+    set path [file join $cases $name.spice]
+    set handle [open $path w]
+    puts $handle ".subckt $name top bottom0 bottom1 bottom2"
+    foreach line $lines {
+        puts $handle $line
+    }
+    puts $handle ".ends"
+    close $handle
+    return $path
+}
+proc unit {name top bottom {size "W=2 L=2"}} {
+    return "X$name $top $bottom sky130_fd_pr__cap_mim_m3_1 $size m=1"
+}
+
+test cap-bits-zero {no bits} {
+    refusal {column::cap_array cap_bits_zero {bits 0}}
+} {bit count '0' is not an integer from 1 to 8}
+
+test cap-bits-nine {one bit more than the array holds} {
+    refusal {column::cap_array cap_bits_nine {bits 9}}
+} {bit count '9' is not an integer from 1 to 8}
+
+test cap-bits-fraction {a fractional bit count} {
+    refusal {column::cap_array cap_bits_fraction {bits 2.5}}
+} {bit count '2.5' is not an integer from 1 to 8}
+
+test cap-narrow {a unit width under the kit minimum} {
+    refusal {column::cap_array cap_narrow {bits 2 w 1.99 l 2}}
+} {unit width 1.99 um is under the kit minimum of 2.0 um}
+
+test cap-short {a unit length under the kit minimum} {
+    refusal {column::cap_array cap_short {bits 2 w 2 l 1.99}}
+} {unit length 1.99 um is under the kit minimum of 2.0 um}
+
+test cap-wide {a unit width over the kit maximum} {
+    refusal {column::cap_array cap_wide {bits 2 w 30.01 l 2}}
+} {unit width 30.01 um is over the kit maximum of 30.0 um}
+
+test cap-text {a size that is not a number} {
+    refusal {column::cap_array cap_text {bits 2 w two l 2}}
+} {unit width 'two' is not a number of um}
+
+test cap-grid {a size off the 0.01 um grid} {
+    refusal {column::cap_array cap_grid {bits 2 w 2.005 l 2}}
+} {unit width 2.005 um is off the 0.01 um grid}
+
+test cap-key {an unknown parameter} {
+    refusal {column::cap_array cap_key {bits 2 width 2}}
+} {cap_array has no parameter 'width'}
+
+test cap-top {an unknown top mode} {
+    refusal {column::cap_array cap_top {bits 2 top shared}}
+} {unknown top mode 'shared': use common or split}
+
+test cap-bottom-names {bottom net names that do not match the bits} {
+    refusal {column::cap_array cap_bottom_names {bits 3 bottom_nets {a b}}}
+} {2 bottom net names for 3 bits}
+
+test cap-top-names {a split top with one name} {
+    refusal {column::cap_array cap_top_names {bits 2 top split top_nets {t}}}
+} {1 top net names for a split top with 2 bits}
+
+test cap-repeated-names {a net name used twice} {
+    refusal {column::cap_array cap_repeated_names {bits 2 bottom_nets {a b} shield a}}
+} {net names 'a b top a' repeat a name}
+
+test cap-split-bits {a split top one bit past its limit} {
+    refusal {column::cap_array cap_split_bits {bits 5 top split}}
+} {a split top takes at most 4 bits, not 5}
+
+test cap-split-draws {a four-bit split top labels a bus for each top net and runs lanes to it} {
+    set drawn [column::cap_array cap_split_draws {bits 4 w 2 l 2 top split}]
+    set reached {}
+    foreach lane [dict get $drawn lanes] {
+        lassign $lane net x1 y1 x2 y2
+        lassign [dict get $drawn ports $net] bus_x1 bus_y1 bus_x2 bus_y2 layer
+        if {$x1 != $bus_x1 || $y1 < $bus_y1 || $y2 > $bus_y2 || $layer ne "metal3"} {
+            return "lane of $net at $y1 misses its bus"
+        }
+        lappend reached $net
+    }
+    list [lsort [dict keys [dict get $drawn ports]]] [lsort -unique $reached]
+} {{bottom0 bottom1 bottom2 bottom3 shield top0 top1 top2 top3} {top0 top1 top2 top3}}
+
+test cap-smallest {the smallest unit draws and labels every port once} {
+    set drawn [column::cap_array cap_smallest {bits 2 w 2 l 2}]
+    lsort [dict keys [dict get $drawn ports]]
+} {bottom0 bottom1 shield top}
+
+test cap-grid-4 {four bits fill three by five} {
+    column::cap_grid 15
+} {3 5}
+
+test cap-grid-8 {eight bits fill fifteen by seventeen} {
+    column::cap_grid 255
+} {15 17}
+
+test cap-grid-3 {three bits leave a pair of dummies in three by three} {
+    column::cap_grid 7
+} {3 3}
+
+test cap-grid-7 {seven bits take the smaller of nine by fifteen and eleven by thirteen} {
+    column::cap_grid 127
+} {9 15}
+
+test cap-grid-5 {five bits keep the grid at most about twice as tall as wide} {
+    column::cap_grid 31
+} {5 7}
+
+# Each bit has 2^b units with their centroid on the centre, every place is
+# used once, and dummies come in pairs about the centre.
+proc place_summary {bits columns rows} {
+    set places [column::cap_places $bits $columns $rows 5.3 3.84]
+    set seen [dict create]
+    set sums [dict create]
+    foreach place $places {
+        lassign $place column row bit
+        if {[dict exists $seen [list $column $row]]} {
+            return "place $column $row used twice"
+        }
+        dict set seen [list $column $row] $bit
+        dict incr sums "$bit count"
+        dict incr sums "$bit x" $column
+        dict incr sums "$bit y" $row
+    }
+    if {[dict size $seen] != $columns * $rows} {
+        return "[dict size $seen] places for [expr {$columns * $rows}]"
+    }
+    set result {}
+    for {set bit -1} {$bit < $bits} {incr bit} {
+        if {![dict exists $sums "$bit count"]} {
+            continue
+        }
+        lappend result [list $bit [dict get $sums "$bit count"] [dict get $sums "$bit x"] [dict get $sums "$bit y"]]
+    }
+    return $result
+}
+
+test cap-places-4 {four bits in common centroid} {
+    place_summary 4 3 5
+} {{0 1 0 0} {1 2 0 0} {2 4 0 0} {3 8 0 0}}
+
+test cap-places-3 {three bits with a pair of dummies} {
+    place_summary 3 3 3
+} {{-1 2 0 0} {0 1 0 0} {1 2 0 0} {2 4 0 0}}
+
+test cap-places-8 {eight bits in common centroid} {
+    place_summary 8 15 17
+} {{0 1 0 0} {1 2 0 0} {2 4 0 0} {3 8 0 0} {4 16 0 0} {5 32 0 0} {6 64 0 0} {7 128 0 0}}
+
+test cap-places-spread {the top bit is spread over every row and column, not banded} {
+    set rows {}
+    set columns {}
+    foreach place [column::cap_places 8 15 17 5.3 3.84] {
+        lassign $place column row bit
+        if {$bit == 7} {
+            lappend rows $row
+            lappend columns $column
+        }
+    }
+    list [llength [lsort -unique $rows]] [llength [lsort -unique $columns]]
+} {17 15}
+
+# A split placement in the same summary as place_summary, plus the places
+# whose unit touches no lane of its bit.
+proc split_summary {bits columns rows} {
+    set split [column::split_places $bits $columns $rows]
+    set lanes [dict get $split lanes]
+    set sums [dict create]
+    set stranded {}
+    foreach place [dict get $split places] {
+        lassign $place column row bit
+        dict incr sums "$bit count"
+        dict incr sums "$bit x" $column
+        dict incr sums "$bit y" $row
+        if {$bit < 0} {
+            continue
+        }
+        set below [expr {[dict exists $lanes [expr {$row - 1}]] ? [dict get $lanes [expr {$row - 1}]] : -1}]
+        set above [expr {[dict exists $lanes $row] ? [dict get $lanes $row] : -1}]
+        if {$below != $bit && $above != $bit} {
+            lappend stranded [list $column $row]
+        }
+    }
+    set result {}
+    for {set bit -1} {$bit < $bits} {incr bit} {
+        if {[dict exists $sums "$bit count"]} {
+            lappend result [list $bit [dict get $sums "$bit count"] [dict get $sums "$bit x"] [dict get $sums "$bit y"]]
+        }
+    }
+    return [list $result $stranded]
+}
+
+test split-places-4 {four split bits in common centroid, each unit beside a lane of its bit} {
+    split_summary 4 3 5
+} {{{0 1 0 0} {1 2 0 0} {2 4 0 0} {3 8 0 0}} {}}
+
+test split-places-3 {three split bits with a pair of dummies} {
+    split_summary 3 3 3
+} {{{-1 2 0 0} {0 1 0 0} {1 2 0 0} {2 4 0 0}} {}}
+
+test split-places-4-layout {the four-bit placement and lanes, top row first} {
+    set split [column::split_places 4 3 5]
+    set rows {}
+    for {set row 2} {$row >= -2} {incr row -1} {
+        set line {}
+        foreach place [dict get $split places] {
+            if {[lindex $place 1] == $row} {
+                lappend line [lindex $place 2]
+            }
+        }
+        lappend rows $line
+    }
+    list $rows [dict get $split lanes] [dict get $split cost]
+} {{{3 2 2} {3 3 3} {1 0 1} {3 3 3} {2 2 3}} {-3 2 -2 3 -1 0 0 1 1 3 2 2} 27}
+
+test split-places-few {a grid with too few places} {
+    refusal {column::split_places 3 1 3}
+} {1 by 3 places are too few for 3 bits}
+
+test split-places-one-row {a single row holds four bits, but a unit reaches only two lanes} {
+    refusal {column::split_places 4 15 1}
+} {no placement of 4 bits in 15 by 1 lets every unit touch a lane of its bit}
+
+# In a column of three with bit 1 in the upper two places, a lane of bit 1
+# between them passes one ring place on each side, and a lane above them
+# passes the ring row as well.
+test lane-cost-counts {a lane between units of its bit costs less than one beside the ring row} {
+    set bit_at [dict create {0 1} 1 {0 0} 1 {0 -1} 0]
+    list [column::lane_cost $bit_at {0 1} 0] [column::lane_cost $bit_at {1 1} 0]
+} {2 3}
+
+test lane-cost-stray {a lane with no unit of its bit beside it} {
+    refusal {column::lane_cost [dict create {0 0} 0 {0 1} 1 {0 -1} 1] {1 0} 0}
+} {lane of bit 0 above row 1 touches no unit of its bit}
+
+test cheapest-orders {the cheaper candidate wins in either order, and a tie keeps the first} {
+    list [lindex [column::cheapest {{6 2 a} {5 3 b}}] 2] [lindex [column::cheapest {{5 3 b} {6 2 a}}] 2] \
+        [lindex [column::cheapest {{5 3 b} {5 2 c}}] 2] [lindex [column::cheapest {{5 2 c} {5 3 b}}] 2] \
+        [lindex [column::cheapest {{5 2 d} {5 2 e}}] 2]
+} {b b c c d}
+
+test cheapest-empty {no candidate} {
+    refusal {column::cheapest {}}
+} {no candidate to choose from}
+
+test mim-netlist-missing {a missing netlist} {
+    refusal {column::read_mim_netlist build/tests/cap_array/no_such.spice}
+} {netlist build/tests/cap_array/no_such.spice is missing}
+
+test mim-netlist-garbled {a capacitor line without a width} {
+    set path [netlist garbled [list [unit C0 top bottom0 "L=2"]]]
+    refusal {column::read_mim_netlist $path}
+} {capacitor XC0 in build/tests/cap_array/garbled.spice has no numeric w}
+
+test mim-netlist-empty {a netlist without a capacitor} {
+    set path [netlist empty {{R1 top bottom0 1k}}]
+    refusal {column::read_mim_netlist $path}
+} {netlist build/tests/cap_array/empty.spice holds no cap_mim_m3_1}
+
+test mim-netlist-unequal {units of one vector with unequal sizes} {
+    set path [netlist unequal [list [unit {C1[1]} top bottom1] [unit {C1[0]} top bottom1 "W=2 L=3"]]]
+    refusal {column::read_mim_netlist $path}
+} {instances of C1 in build/tests/cap_array/unequal.spice differ in l}
+
+test mim-netlist-repeated {a capacitor name that is not a vector appears twice} {
+    set path [netlist repeated [list [unit C0 top bottom0] [unit C0 top bottom0]]]
+    refusal {column::read_mim_netlist $path}
+} {capacitor C0 appears twice in build/tests/cap_array/repeated.spice}
+
+test mim-bank-count {a bit with one unit too few} {
+    set path [netlist short_bit [list [unit C0 top bottom0] [unit {C1[1]} top bottom1] [unit {C1[0]} top bottom1] \
+        [unit {C2[2]} top bottom2] [unit {C2[1]} top bottom2] [unit {C2[0]} top bottom2]]]
+    refusal {column::mim_bank [column::read_mim_netlist $path]}
+} {C2 has 3 units, not 4}
+
+test mim-bank-size {bits with units of different sizes, in both orders} {
+    set first [netlist larger_first [list [unit C0 top bottom0 "W=3 L=2"] [unit {C1[1]} top bottom1] [unit {C1[0]} top bottom1]]]
+    set second [netlist larger_second [list [unit C0 top bottom0] [unit {C1[1]} top bottom1 "W=3 L=2"] [unit {C1[0]} top bottom1 "W=3 L=2"]]]
+    list [refusal {column::mim_bank [column::read_mim_netlist $first]}] \
+        [refusal {column::mim_bank [column::read_mim_netlist $second]}]
+} {{C1 has 2 um by 2 um units, not 3 um by 2 um} {C1 has 3 um by 2 um units, not 2 um by 2 um}}
+
+test mim-bank-gap {a bank without its C1} {
+    set path [netlist gap [list [unit C0 top bottom0] [unit {C2[1]} top bottom2] [unit {C2[0]} top bottom2]]]
+    refusal {column::mim_bank [column::read_mim_netlist $path]}
+} {capacitor bank has no C1 among C0 C2}
+
+test mim-bank-reads {a bank of two bits} {
+    set path [netlist two_bits [list [unit C0 top bottom0] [unit {C1[1]} top bottom1] [unit {C1[0]} top bottom1]]]
+    column::mim_bank [column::read_mim_netlist $path]
+} {bits 2 w 2 l 2 tops {top top} bottoms {bottom0 bottom1}}
+
+set total [expr {$tcltest::numTests(Passed) + $tcltest::numTests(Failed)}]
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+cleanupTests
+set handle [open build/tests/cap_array_tests.result w]
+puts $handle "$passed $failed"
+close $handle
+quit -noprompt

@@ -1,0 +1,2 @@
+column::tgate switch_bare {dummies 0}
+set top switch_bare

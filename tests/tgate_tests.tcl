@@ -1,0 +1,256 @@
+package require tcltest
+namespace import tcltest::test tcltest::cleanupTests
+tcltest::configure -verbose {fail error}
+
+source layout/lib/draw.tcl
+foreach file [lsort [glob layout/primitives/*.tcl]] {
+    source $file
+}
+
+proc refusal {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "accepted"
+}
+
+# netlists for the reference reader, written where the tests may write
+set cases build/tests/tgate_cases
+file mkdir $cases
+proc netlist {name lines} {
+    set path $::cases/$name.spice
+    set handle [open $path w]
+    puts $handle ".subckt $name in out on off vdd vss"
+    foreach line $lines {
+        puts $handle $line
+    }
+    puts $handle ".ends"
+    close $handle
+    return $path
+}
+set switch_lines {
+    "XMN\[1\] out on in vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 m=1"
+    "XMN\[0\] out on in vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 m=1"
+    "XMP\[1\] out off in vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 m=1"
+    "XMP\[0\] out off in vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 m=1"
+}
+
+test tgate-odd-n {an odd NMOS finger count with dummies} {
+    refusal {column::tgate tg_odd_n {n_fingers 3 dummies 1}}
+} {NMOS finger count 3 is odd, and a half-size dummy needs an even count}
+
+test tgate-odd-p {an odd PMOS finger count with dummies} {
+    refusal {column::tgate tg_odd_p {p_fingers 5 dummies 1}}
+} {PMOS finger count 5 is odd, and a half-size dummy needs an even count}
+
+test tgate-odd-bare {an odd finger count without dummies draws} {
+    dict get [column::tgate tg_odd_bare {n_fingers 3 p_fingers 1 dummies 0}] cell
+} {tg_odd_bare}
+
+test tgate-narrow-n {an NMOS finger just under the kit minimum width} {
+    refusal {column::tgate tg_narrow_n {n_width 0.415}}
+} {finger width 0.415 um is under the kit minimum of 0.42 um}
+
+test tgate-narrow-p {a PMOS finger just under the kit minimum width} {
+    refusal {column::tgate tg_narrow_p {p_width 0.41}}
+} {finger width 0.41 um is under the kit minimum of 0.42 um}
+
+test tgate-short-p {a PMOS length just under the kit minimum} {
+    refusal {column::tgate tg_short_p {p_length 0.495}}
+} {length 0.495 um is under the kit minimum of 0.5 um}
+
+test tgate-tracks {a finger just too narrow for the in and out tracks} {
+    refusal {column::tgate tg_tracks {n_width 1.315 dummies 0}}
+} {finger width 1.315 um is too narrow for 2 source and drain tracks}
+
+test tgate-tracks-edge {the narrowest finger that holds both tracks draws} {
+    dict get [column::tgate tg_tracks_edge {n_width 1.32 p_width 1.32 n_fingers 1 p_fingers 1 dummies 0}] cell
+} {tg_tracks_edge}
+
+test tgate-width-text {a finger width that is not a number} {
+    refusal {column::tgate tg_width_text {n_width wide}}
+} {finger width wide um is under the kit minimum of 0.42 um}
+
+test tgate-fingers {a finger count of zero} {
+    refusal {column::tgate tg_fingers {p_fingers 0 dummies 0}}
+} {finger count '0' is not a positive integer}
+
+test tgate-key {an unknown parameter} {
+    refusal {column::tgate tg_key {n_width 2 fingers 2}}
+} {tgate has no parameter 'fingers'}
+
+test tgate-clash {in and out on one net} {
+    refusal {column::tgate tg_clash {in hold out hold}}
+} {nets in and out are both 'hold'}
+
+test tgate-clash-supply {a gate net on a supply} {
+    refusal {column::tgate tg_clash_supply {off vdd}}
+} {nets off and vdd are both 'vdd'}
+
+test tgate-clash-default {a net renamed onto another port's default name} {
+    refusal {column::tgate tg_clash_default {on off}}
+} {nets on and off are both 'off'}
+
+test tgate-net-name {a net name with a space} {
+    refusal {column::tgate tg_net_name {in {top 0}}}
+} {net name 'top 0' for in is not a plain name}
+
+test tgate-dummies-two {dummies neither 0 nor 1} {
+    refusal {column::tgate tg_dummies_two {dummies 2}}
+} {dummies '2' must be 0 or 1}
+
+test tgate-dummies-word {dummies given as a word} {
+    refusal {column::tgate tg_dummies_word {dummies yes}}
+} {dummies 'yes' must be 0 or 1}
+
+test tgate-ports {a switch with dummies labels each port once} {
+    set drawn [column::tgate tg_ports {n_width 2 p_width 3 n_fingers 2 p_fingers 4}]
+    lsort [dict keys [dict get $drawn ports]]
+} {in off on out vdd vss}
+
+test tgate-ports-renamed {a bare switch takes the caller's net names} {
+    set drawn [column::tgate tg_renamed {dummies 0 n_fingers 1 p_fingers 1 in top0 out sum on code0 off code0_b}]
+    list [lsort [dict keys [dict get $drawn ports]]] [lindex [dict get $drawn ports code0] 4] [lindex [dict get $drawn ports vss] 4]
+} {{code0 code0_b sum top0 vdd vss} metal3 metal1}
+
+test tgate-ports-inside {every port lies inside the cell} {
+    set drawn [column::tgate tg_inside {n_width 2 p_width 4 n_fingers 4 p_fingers 2}]
+    set outside {}
+    dict for {net box} [dict get $drawn ports] {
+        lassign $box x1 y1 x2 y2
+        if {$x1 < 0 || $y1 < 0 || $x2 > [dict get $drawn width] || $y2 > [dict get $drawn height]} {
+            lappend outside $net
+        }
+    }
+    set outside
+} {}
+
+test tgate-gates-apart {without dummies the two gate straps do not meet} {
+    set drawn [column::tgate tg_apart {dummies 0 n_fingers 1 p_fingers 1}]
+    expr {[lindex [dict get $drawn ports on] 3] < [lindex [dict get $drawn ports off] 1]}
+} 1
+
+test reference-half {a dummy that is not half the switch} {
+    set path [netlist tg_half [concat $switch_lines {
+        "XMND\[1\] out off out vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 m=1"
+        "XMND\[0\] out off out vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 m=1"
+        "XMPD out on out vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 m=1"
+    }]]
+    refusal {column::tgate_reference tg_half 1 $path}
+} {dummy MND in build/tests/tgate_cases/tg_half.spice has 2 fingers, not half of the 2 of MN}
+
+test reference-finger {a dummy with another finger width than its switch} {
+    set path [netlist tg_finger [concat $switch_lines {
+        "XMND out off out vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 m=1"
+        "XMPD out on out vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=3 nf=1 m=1"
+    }]]
+    refusal {column::tgate_reference tg_finger 1 $path}
+} {dummy MPD in build/tests/tgate_cases/tg_finger.spice has other fingers than MP}
+
+test reference-no-dummy {a netlist without the PMOS dummy} {
+    set path [netlist tg_no_dummy [concat $switch_lines {
+        "XMND out off out vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 m=1"
+    }]]
+    refusal {column::tgate_reference tg_no_dummy 1 $path}
+} {build/tests/tgate_cases/tg_no_dummy.spice has no dummy MPD}
+
+test reference-extra-dummy {a bare switch whose netlist has a dummy} {
+    set path [netlist tg_extra [concat $switch_lines {
+        "XMND out off out vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 m=1"
+    }]]
+    refusal {column::tgate_reference tg_extra 0 $path}
+} {build/tests/tgate_cases/tg_extra.spice has a dummy MND, but tg_extra is drawn without dummies}
+
+test reference-missing {a missing netlist} {
+    refusal {column::tgate_reference tg_missing 1 $cases/no_such_netlist.spice}
+} {netlist build/tests/tgate_cases/no_such_netlist.spice is missing}
+
+test reference-sizes {a reference takes its sizes from the netlist} {
+    set path [netlist tg_sizes [concat $switch_lines {
+        "XMND out off out vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 m=1"
+        "XMPD out on out vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 m=1"
+    }]]
+    dict get [column::tgate_reference tg_sizes 1 $path] cell
+} {tg_sizes}
+
+# The bench runs here on stand-in switches of ideal elements: a conductance
+# that falls to zero with the gate, and a step of known size coupled onto the
+# hold capacitor 10 ns after the switch has opened.
+proc stand_in {name resistance kick} {
+    return [join [list \
+        ".subckt $name in out on off vdd vss" \
+        "Bswitch in out I=V(in,out) * V(on) / 3 / ($resistance)" \
+        "Vstep step 0 PWL(0 0 20n 0 21n 1)" \
+        "Bkick kick 0 V=V(step) * ($kick)" \
+        "Ckick kick out 4f" \
+        ".ends"] \n]
+}
+proc bench_figures {stand_ins} {
+    set handle [open benches/hold_switch.sp r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set path $::cases/hold_switch_bench.sp
+    set handle [open $path w]
+    puts $handle [lindex $lines 0]
+    puts $handle ".param vdd=3.0"
+    puts $handle $stand_ins
+    puts $handle [join [lrange $lines 1 end] \n]
+    close $handle
+    catch {exec ngspice -b $path 2>@1} output
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            dict set figures $name [format %.4f $value]
+        }
+    }
+    return $figures
+}
+proc pick {figures} {
+    set picked {}
+    foreach name {ron_kohm pedestal_mv pedestal_bare_mv} {
+        if {[dict exists $figures $name]} {
+            lappend picked [dict get $figures $name]
+        } else {
+            lappend picked missing
+        }
+    }
+    return $picked
+}
+
+test bench-rising {largest on-resistance and pedestal at the top level} {
+    pick [bench_figures [join [list \
+        [stand_in hold_switch "1k + 1k * V(in)" "V(in)"] \
+        [stand_in hold_switch_bare "1k + 1k * V(in)" "-(3 - V(in))"]] \n]]
+} {3.5000 2.4975 -2.4975}
+
+test bench-falling {largest on-resistance and pedestal at the bottom level} {
+    pick [bench_figures [join [list \
+        [stand_in hold_switch "1k + 1k * (3 - V(in))" "-(3 - V(in))"] \
+        [stand_in hold_switch_bare "1k + 1k * (3 - V(in))" "V(in)"]] \n]]
+} {3.5000 -2.4975 2.4975}
+
+test bench-middle {a pedestal largest at the middle level} {
+    pick [bench_figures [join [list \
+        [stand_in hold_switch "2k" "1 - abs(V(in) - 1.5)"] \
+        [stand_in hold_switch_bare "2k" "abs(V(in) - 1.5) - 1"]] \n]]
+} {2.0000 0.9990 -0.9990}
+
+test bench-levels {each level's pedestal in its own figure} {
+    set figures [bench_figures [join [list \
+        [stand_in hold_switch "2k" "V(in)"] \
+        [stand_in hold_switch_bare "2k" "-V(in)"]] \n]]
+    lmap name {pedestal_low_mv pedestal_mid_mv pedestal_high_mv pedestal_bare_low_mv} {dict get $figures $name}
+} {0.4995 1.4985 2.4975 -0.4995}
+
+test bench-missing-cell {a bench without the bare switch prints no figure} {
+    pick [bench_figures [stand_in hold_switch "2k" "V(in)"]]
+} {missing missing missing}
+
+set total [expr {$tcltest::numTests(Passed) + $tcltest::numTests(Failed)}]
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+cleanupTests
+set handle [open build/tests/tgate_tests.result w]
+puts $handle "$passed $failed"
+close $handle
+quit -noprompt
