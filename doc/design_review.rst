@@ -7,8 +7,9 @@ the fixes that *Column readout channel and layout primitives* now carries, and
 four later cases from a further reading of that plan. Every row names the
 bench, spec row, run or check that covers it, marked "planned" where that part
 is not built yet, and the row of ``signoff/pending`` that keeps it open. Only
-the first layout primitives (differential pair, cascode mirror and guard rings)
-exist so far, so nearly every covering test is planned.
+the layout primitives (differential pair, cascode mirror, capacitor array,
+transmission gate and guard rings) exist so far, so most covering tests are
+planned.
 
 Findings of the review
 ======================
@@ -32,9 +33,11 @@ The fix column ends with the sections of the plan that carry the fix.
      - Every feedback bit has a static select switch on its summing-node
        side, and the noise referral counts the whole summing-node
        capacitance of about 14 pF (*Integrator*).
-     - Noise bench at every corner (planned) and LVS of the feedback bank
-       (planned). Open under ``column:spec:noise``
-       and ``unbuilt:cell:cap_array``.
+     - LVS of feedback_bank, whose schematic puts select switches on both
+       plates of every bit and tie switches to VREF, and spec row
+       feedback_sum_load, which measures the load that the bank adds to the
+       summing node at code 0100 with the unused bits tied off. The noise
+       bench at every corner is planned. Open under ``column:spec:noise``.
    * - 2
      - The stated currents gave 14 to 16 nV/√Hz of white noise rather than
        12, because the kit's NMOS thermal noise factor is about 1.3. Flicker
@@ -117,10 +120,11 @@ The fix column ends with the sections of the plan that carry the fix.
        step of at most 10 fC at every corner and a range of at least 1.0 pC
        at capacitor low. Every bench runs a warm-up row first, and a trim
        search that ends on an end code fails (*Integrator*, *Pixel model*).
-     - Row bench at every corner (planned), LVS of the injection bank
-       (planned), and the no_injection fault, which must fail spec row
-       offset (planned). Open under ``column:spec:offset``,
-       ``unbuilt:cell:cap_array`` and ``unbuilt:fault:no_injection``.
+     - LVS of injection_bank, and spec rows injection_step (at most 10 fC),
+       injection_monotonic and injection_range (at least 1.0 pC) at every
+       corner and both supplies. The row bench at every corner and the
+       no_injection fault, which must fail spec row offset, are planned. Open
+       under ``column:spec:offset`` and ``unbuilt:fault:no_injection``.
    * - 9
      - The default gmin of ngspice against the 1 TΩ off-resistance of the TFT
        puts the pixel node at -1.75 V at DC, so the first transfer looks like

@@ -3,7 +3,8 @@ Layout primitives
 =================
 
 The primitives are Magic Tcl procedures that draw the channel's matched
-devices and guard rings from the kit's own device generator. Each procedure
+devices, capacitor banks, switches and guard rings from the kit's own device
+generators. Each procedure
 writes one cell with its ports labelled on metal, refuses a request that the
 kit or the matching pattern cannot hold, and is signed off through a
 reference instance at the size that the integrator uses. The procedures live
@@ -81,6 +82,97 @@ middle of the row, and both rows end in dummies.
    * - in, cascode, source, body
      - net names, which are also the port names
 
+Capacitor array
+---------------
+
+``column::cap_array NAME PARAMETERS`` draws a binary-weighted array of equal
+cap_mim_m3_1 units. Bit b has 2^b units. The least significant unit sits at
+the centre of an odd-by-odd grid, and every other bit takes places in pairs
+that are point-symmetric about it, so each bit has its centroid at the centre.
+The pairs are dealt to the bits in ruler order from the centre outwards, so
+each bit spreads from the middle of the array to its edge. Four bits fill a
+3 by 5 grid and eight bits a 15 by 17 grid exactly. Places left over in other
+grids become dummies. A ring of dummy units of the same size and pitch
+surrounds the grid, with both plates on the shield net.
+
+Each unit comes from the kit's generator. The top plate (capm and metal 4)
+faces the summing node. Bottom plates drop by via2 to metal 2 tracks under the
+columns, which meet metal 3 buses south of the array. A common top plate rises
+by via4 to a metal 5 track over each row, which meets a metal 4 bus west of the
+array, and metal 4 on the shield net fills the gaps between the rows.
+
+A split top has no metal 5, because tracks of every bit over every unit
+coupled each bit's top plate to the others and loaded the summing node with
+about 0.35 pF. Each gap between rows holds at most one metal 4 lane, and every
+unit reaches a lane of its own bit above or below its row by a short stub. The
+lanes run west out of the ring to a metal 3 bus for each bit. Of the
+point-symmetric placements that allow this, the generator takes the one whose
+lanes pass the fewest units of other bits and dummies. Four bits fill the
+3 by 5 grid as below, and the lanes' bits from the top gap down are 2, 3, 1,
+0, 3 and 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bits of its three units
+   * - top
+     - 3, 2, 2
+   * - second
+     - 3, 3, 3
+   * - middle
+     - 1, 0, 1
+   * - fourth
+     - 3, 3, 3
+   * - bottom
+     - 2, 2, 3
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - bits
+     - number of bits, 1 to 8, or 1 to 4 with a split top
+   * - w, l
+     - unit width and length in um, 2 to 30 on a 0.01 um grid
+   * - top
+     - ``common`` for one top plate net, ``split`` for one top plate net
+       for each bit
+   * - bottom_nets, top_nets, shield
+     - net names, which are also the port names; by default ``bottom0`` and
+       up, ``top`` or ``top0`` and up, and ``shield``
+
+Transmission gate
+-----------------
+
+``column::tgate NAME PARAMETERS`` draws a transmission-gate switch as one
+cell. The NMOS row sits in a p-tap ring at the bottom and the PMOS row in an
+n-well ring above it. With dummies, each row holds the switch as two islands
+of half its fingers on either side of a half-size dummy, whose source and
+drain are both on the hold side ``out`` and whose gate takes the opposite
+phase. The dummy absorbs the channel charge that the switch releases towards
+the hold side when it opens. The signal straps run on the left and the gate
+straps on the right, because a gate strap beside a signal strap couples a few
+femtofarads of the gate step into it, about a millivolt on 4 pF. The straps
+run through both rings to the cell's edges, so cells abut in any direction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - n_width, n_length, n_fingers
+     - NMOS finger width and length in um, and finger count
+   * - p_width, p_length, p_fingers
+     - the same for the PMOS
+   * - dummies
+     - 1 for half-size dummies on the hold side, 0 for none; with 1 both
+       finger counts must be even
+   * - in, out, on, off, vdd, vss
+     - net names, which are also the port names; ``on`` drives the NMOS gate
+       and closes the switch when high, ``off`` drives the PMOS gate
+
 Guard rings
 -----------
 
@@ -121,9 +213,45 @@ the top cell. A change of size in a schematic therefore moves both views.
    * - ptap_ring_ref
      - one nfet_g5v0d10v5 in a p-tap ring
      - two 2 um fingers of 1 um
+   * - injection_bank
+     - capacitor array of 8 bits, common top plate
+     - 255 cap_mim_m3_1 units of 2 um by 2 um (9.25 fF), 68 dummies
+   * - feedback_bank
+     - capacitor array of 4 bits, split top plates, and 16 transmission
+       gates without dummies
+     - 15 cap_mim_m3_1 units of 15.66 um by 15.66 um (0.5 pF), 20 dummies,
+       switches of two 2 um by 0.5 um fingers of each type
+   * - hold_switch
+     - transmission gate with half-size dummies
+     - NMOS of two 3.5 um fingers and PMOS of two 5 um fingers, all 0.5 um
+       long, dummies of one finger each
+   * - hold_switch_bare
+     - the same transmission gate without dummies
+     - as hold_switch
 
-The sizes are the integrator's planned ones, from a 60 uA tail and 5 uA mirror
-units. The sizing study will set the final sizes.
+The sizes of the pair and mirrors are the integrator's planned ones, from a
+60 uA tail and 5 uA mirror units. The sizing study will set the final sizes.
+
+Each bit of feedback_bank has four switches. Two join its top plate to ``sum``
+and its bottom plate to ``out`` when the bit is used, and two tie both plates
+to ``vref`` when it is not, so an unused bit leaves both the summing node and
+the output. The code comes in on ``code0`` to ``code3`` with its complements
+``code0_b`` to ``code3_b``, and the shield net of the array is tied to
+``vss`` inside the cell. The dummy units of both banks have both plates on one
+net, which LVS drops, so the schematics hold only the active units, each as
+one instance of a vector such as ``C7[127:0]``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+   * - injection_bank
+     - top, bottom0 to bottom7, shield
+   * - feedback_bank
+     - sum, out, vref, code0 to code3, code0_b to code3_b, vdd, vss
+   * - hold_switch, hold_switch_bare
+     - in, out, on, off, vdd, vss
 
 Refused requests
 ================
@@ -136,12 +264,21 @@ positive integer or more than one odd count, when a parameter is unknown, and
 when a finger is too narrow for the tracks that its row needs. The tests in
 ``tests/generators.tcl`` hold one case for each.
 
+The capacitor array refuses a bit count outside 1 to 8, a unit size that is
+not a number, lies outside the kit's 2 um to 30 um or is off the 0.01 um grid,
+an unknown top mode, net names that repeat or do not match the bit count, and
+a unit too small for its tracks. The transmission gate refuses an odd finger
+count with dummies, a dummies value other than 0 or 1, fingers too narrow for
+the signal tracks, and net names that clash. Their cases are in
+``tests/cap_array_tests.tcl`` and ``tests/tgate_tests.tcl``.
+
 Characterisation
 ================
 
-Two benches measure the matched primitives on the extracted netlists of the
-reference instances. Their rows are in ``signoff/column.toml`` and run at
-VDD 3.0 V, the supply with the least headroom.
+Five benches measure the primitives on the extracted netlists of the
+reference instances. Their rows are in ``signoff/column.toml``. The pair and
+mirror rows run at VDD 3.0 V, the supply with the least headroom, and the
+bank and switch rows at both supplies unless the table says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -164,12 +301,78 @@ VDD 3.0 V, the supply with the least headroom.
      - largest error of the load_mirror output against its reference, over
        the same range and corners
      - 1%
+   * - injection_step
+     - ``benches/injection_bank.sp``
+     - largest charge step of injection_bank between adjacent codes
+     - 10 fC
+   * - injection_monotonic
+     - ``benches/injection_bank.sp``
+     - smallest charge step between adjacent codes
+     - above 0
+   * - injection_range
+     - ``benches/injection_bank.sp``
+     - charge of all 255 units
+     - at least 1.0 pC
+   * - feedback_ratio
+     - ``benches/feedback_bank.sp``
+     - largest error of one bit of feedback_bank against its binary share of
+       the four bits
+     - ±1%
+   * - feedback_sum_load
+     - ``benches/feedback_bank.sp``
+     - capacitance at ``sum`` beyond the selected bit, at code 0100
+     - 150 fF
+   * - hold_switch_ron
+     - ``benches/hold_switch.sp``
+     - largest on-resistance of hold_switch from 0.5 V to 2.5 V, at VDD 3.0 V
+     - 2.5 kOhm
+   * - hold_switch_bend
+     - ``benches/hold_switch.sp``
+     - pedestal on 4 pF at 1.5 V against the straight line through the
+       pedestals at 0.5 V and 2.5 V
+     - ±0.8 mV
+   * - hold_switch_mismatch
+     - ``benches/hold_switch.sp``
+     - difference of the pedestals of two hold switches at 0.5 V, mean plus
+       and minus 3σ of 40 samples at tt and VDD 3.0 V
+     - ±5 mV
 
 The pair bench biases input_pair as in the integrator, with a 60 uA tail, both
 gates at VREF of 0.5 V and both drains held at 0.4 V, and finds the
 differential input at which the drain currents are equal. The mirror bench
 feeds each reference from a current source at 5 uA a unit, takes each cascode
 bias from a diode-connected kit device in the bench, and sweeps the outputs.
+
+The injection bench holds the top plate of injection_bank at VREF through an
+ammeter, as the integrator holds its summing node, and lets each bit's bottom
+plates fall from VINJ of 0.7 V to VSS in its own microsecond through two kit
+NMOS switches driven at VDD level. A charge meter, a current-controlled
+current source into 1 F, integrates the ammeter's current, so the charge of
+each bit is the meter's step. A step between adjacent codes is largest or
+smallest at a carry, so the bench reports each bit's charge less the charge of
+all lower bits.
+
+The feedback bench uses six copies of feedback_bank. Four select one bit
+each, one selects none, and each of these has its output stepped by 1 V while
+a charge meter reads the charge that leaves the summing node. The sixth
+selects code 0100, holds its output and steps its summing node by 0.1 V, and
+the charge that it takes, less bit 2's own, is the load that the bank adds to
+the summing node. The meters start from zero at the operating point, so the
+switches' junction leakage adds about 0.01% over the measured window.
+
+The hold switch bench drives hold_switch and hold_switch_bare through the
+100 kOhm hold resistor into 4 pF, opens them with complementary phases of
+2 ns edges at VDD level, and reads the step of each hold node at 0.5 V,
+1.5 V and 2.5 V. A second hold_switch at 0.5 V gives the difference between
+two samples. A DC sweep with 1 mV across the closed switch gives its
+on-resistance.
+
+``tests/bench_logic.tcl`` runs the live injection, feedback and hold switch
+decks on stand-in cells of ideal elements, whose answers are known. Its cases
+put the largest and the smallest charge step at different carries, make each
+side of the feedback bench's worst-bit choice the worst, bend the pedestal
+both ways, put a figure just past each limit, and leave out the cell, which
+must leave the figures unprinted.
 
 Derivation of the limits
 ------------------------
@@ -189,11 +392,44 @@ cascode's gm close to the values that the OTA budget of 120 uA was sized with.
 The load mirror carries the branch current itself, so the same 1% keeps the
 two halves of the OTA's output stage within 0.1 uA of each other.
 
+The injection bank returns the charge that a dark row draws from the summing
+node. The trim quantization budget allows ±2.5 mV at Cf = 2 pF, which is half
+a step of 10 fC, so no step between adjacent codes may exceed 10 fC. The first
+row after a DC start returns about 800 fC and a steady dark row about 405 fC,
+so the range of the 255 steps must reach 1.0 pC even at capacitor low. The
+trim search interpolates between two codes and assumes that the charge grows
+with the code, so every step must also be positive.
+
+No budget of the plan depends on the ratio between the feedback bits, because
+every row is measured at the code that it uses and referred through the
+charge gain that its own run measures. The ratio limit of 1% comes from the
+settling budget and the datasheet instead. A bit 1% off moves the feedback
+factor of 0.055 by the same 1%, which lengthens the linear settling of 2.9 us
+by 0.03 us against the budget's margin of 0.8 us, and it moves the charge
+range that the datasheet states for each code by no more than 1%. The
+summing-node count of the plan holds 0.3 pF for switches and wiring, shared by
+the feedback bank, the reset switch, the injection bank's top plate and the
+OTA input, and the feedback bank gets half of it.
+
+The hold switch sits in series with the hold resistor, whose smallest setting
+is 25 kOhm. An on-resistance of at most a tenth of that lengthens the slow mode
+of the AFT branch, Ch(R + 1/(gm·β)), by at most 10% at the settling row's
+setting, or about 0.05 us against the settling budget's margin of 0.8 us. The
+pedestal reaches the CDS output only through its change with the signal. The
+part of that change that is linear in the signal is a gain error, which the
+linearity row's least-squares line absorbs, so the figure that matters is the
+bend of the pedestal away from a straight line. After the OTA's 0.02%, the
+0.1% linearity row leaves 0.08% of 2.0 V, or 1.6 mV, for the hold switches and
+the capacitors' voltage coefficients, and the bend may take half of it. For a
+dark row both samples sit at the same level, so their pedestals cancel except
+for their mismatch, which the offset budget allows 5 mV at 3σ.
+
 Results
 -------
 
 The figures below come from ``signoff run signoff/column.toml`` on the
-extracted layouts at commit 2d19b30.
+extracted layouts at commit 24530c6. The pair and mirror figures are the same
+as at commit 2d19b30, where those cells were last changed.
 
 .. list-table::
    :header-rows: 1
@@ -210,6 +446,53 @@ extracted layouts at commit 2d19b30.
    * - load_mirror_ratio
      - 0.370%
      - ss_cold
+   * - injection_step
+     - 9.19 fC
+     - ss_hot
+   * - injection_monotonic
+     - 6.09 fC
+     - ff_hot
+   * - injection_range
+     - 1.57 pC
+     - ff_hot
+   * - feedback_ratio
+     - −0.099%
+     - ff_hot
+   * - feedback_sum_load
+     - 98.6 fF
+     - ss_hot
+   * - hold_switch_ron
+     - 2.44 kOhm
+     - ss_cold
+   * - hold_switch_bend
+     - −0.244 mV
+     - ff_cold, VDD 3.3 V
+   * - hold_switch_mismatch
+     - +0.041 mV and −0.038 mV
+     - tt, 40 samples
+
+The supply does not change the bank figures, and the hold switch's pedestal
+changes by a few tenths of a millivolt between 3.0 V and 3.3 V. At tt and
+VDD 3.0 V the pedestal of hold_switch is −1.54 mV at 0.5 V, −0.26 mV at 1.5 V
+and +1.37 mV at 2.5 V, against −3.14 mV, −0.38 mV and +3.68 mV for
+hold_switch_bare. The dummies halve the pedestal rather than cancel it,
+because the 100 kOhm resistor on the input side sends most of the channel
+charge to the hold capacitor, while a half-size dummy takes back only half of
+it. The hold switch's on-resistance has 2.4% of margin at ss_cold, and its
+size is the smallest of those tried that meets it.
+
+The extracted wiring adds about 1.28 fF to each 9.25 fF injection unit, which
+the injection rows include, since it lies between the same two plates. The
+load that injection_bank puts on the summing node, measured by the same bench
+with a step on its top plate, is 2.52 pF at ff, 2.96 pF at tt and 3.47 pF at
+ss. The plan counts 2.4 pF to 2.9 pF for it, so at capacitor high the
+summing node carries about 0.6 pF more than the noise budget assumed, about
+4% of its 16 pF.
+
+Two figures were checked by hand. The LSB charge at ss_hot of 8.76 fC is
+(11.24 fF + 1.28 fF) × 0.7 V, the kit's capacitance at capacitor high plus
+the extracted wiring. Bit 2 of feedback_bank reads 2.10 pF at tt, four units
+of 0.500 pF from the kit's model plus 26 fF of extracted wiring each.
 
 Each schematic draws its devices as a vector of one-finger instances, such as
 ``MA[31:0]``, because the kit scales both its mismatch and its corner shift of
