@@ -34,10 +34,11 @@ The fix column ends with the sections of the plan that carry the fix.
        side, and the noise referral counts the whole summing-node
        capacitance of about 14 pF (*Integrator*).
      - LVS of feedback_bank, whose schematic puts select switches on both
-       plates of every bit and tie switches to VREF, and spec row
-       feedback_sum_load, which measures the load that the bank adds to the
-       summing node at code 0100 with the unused bits tied off. The noise
-       bench at every corner is planned. Open under ``column:spec:noise``.
+       plates of every bit and tie switches to VREF, with the shorted_unit
+       fault that LVS must catch, and spec row feedback_sum_load, which
+       measures the load that the bank adds to the summing node at code 0100
+       with the unused bits tied off. The noise bench at every corner is
+       planned. Open under ``column:spec:noise``.
    * - 2
      - The stated currents gave 14 to 16 nV/√Hz of white noise rather than
        12, because the kit's NMOS thermal noise factor is about 1.3. Flicker

@@ -272,6 +272,16 @@ count with dummies, a dummies value other than 0 or 1, fingers too narrow for
 the signal tracks, and net names that clash. Their cases are in
 ``tests/cap_array_tests.tcl`` and ``tests/tgate_tests.tcl``.
 
+Planted fault
+-------------
+
+``tests/faults/shorted_unit.patch`` bridges the top plate of bit 0's single
+unit in a split-top array to its own bottom plate on metal 4. In
+feedback_bank that shorts the least significant unit, and the ``[[fault]]``
+entry ``shorted_unit`` in ``signoff/column.toml`` requires LVS to fail on
+the patched copy. The faults of the layout check are described in
+``doc/layout_check.rst``.
+
 Characterisation
 ================
 
