@@ -499,7 +499,7 @@ ss. The plan counts 2.4 pF to 2.9 pF for it, so at capacitor high the
 summing node carries about 0.6 pF more than the noise budget assumed, about
 4% of its 16 pF.
 
-Two figures were checked by hand. The LSB charge at ss_hot of 8.76 fC is
+Two figures agree with arithmetic on the kit's model. The LSB charge at ss_hot of 8.76 fC is
 (11.24 fF + 1.28 fF) × 0.7 V, the kit's capacitance at capacitor high plus
 the extracted wiring. Bit 2 of feedback_bank reads 2.10 pF at tt, four units
 of 0.500 pF from the kit's model plus 26 fF of extracted wiring each.

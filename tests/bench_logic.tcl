@@ -160,25 +160,52 @@ test feedback-missing-cell {a bench without its cell prints no figure} -match ne
     pick [run_deck feedback_bank ""] $feedback_figures
 } -result {missing missing missing missing}
 
-proc hold_stand_in {name kick} {
+# A conductance that falls to zero with the gate, and a step of known size
+# coupled onto the hold capacitor 10 ns after the switch has opened.
+proc hold_stand_in {name resistance kick} {
     return [join [list \
         ".subckt $name in out on off vdd vss" \
-        "Bswitch in out I=V(in,out) * V(on) / 3 / 2k" \
+        "Bswitch in out I=V(in,out) * V(on) / 3 / ($resistance)" \
         "Vstep step 0 PWL(0 0 20n 0 21n 1)" \
         "Bkick kick 0 V=V(step) * ($kick)" \
         "Ckick kick out 4f" \
         ".ends"] \n]
 }
 
+proc hold_run {switch bare} {
+    run_deck hold_switch [join [list [hold_stand_in hold_switch {*}$switch] [hold_stand_in hold_switch_bare {*}$bare]] \n]
+}
+
+set hold_figures {ron_kohm pedestal_mv pedestal_bare_mv}
+
+test hold-rising {largest on-resistance and pedestal at the top level} -match near -body {
+    pick [hold_run {"1k + 1k * V(in)" "V(in)"} {"1k + 1k * V(in)" "-(3 - V(in))"}] $hold_figures
+} -result {3.5000 2.4975 -2.4975}
+
+test hold-falling {largest on-resistance and pedestal at the bottom level} -match near -body {
+    pick [hold_run {"1k + 1k * (3 - V(in))" "-(3 - V(in))"} {"1k + 1k * (3 - V(in))" "V(in)"}] $hold_figures
+} -result {3.5000 -2.4975 2.4975}
+
+test hold-middle {a pedestal largest at the middle level} -match near -body {
+    pick [hold_run {2k "1 - abs(V(in) - 1.5)"} {2k "abs(V(in) - 1.5) - 1"}] $hold_figures
+} -result {2.0000 0.9990 -0.9990}
+
+test hold-levels {each level's pedestal in its own figure} -match near -body {
+    pick [hold_run {2k "V(in)"} {2k "-V(in)"}] {pedestal_low_mv pedestal_mid_mv pedestal_high_mv pedestal_bare_low_mv}
+} -result {0.4995 1.4985 2.4975 -0.4995}
+
 test hold-bend-down {a pedestal that dips at mid range bends negative} -match near -body {
-    pick [run_deck hold_switch [join [list [hold_stand_in hold_switch "(V(in) - 1.5) * (V(in) - 1.5)"] \
-        [hold_stand_in hold_switch_bare "V(in)"]] \n]] {pedestal_bend_mv pedestal_bare_bend_mv pedestal_mismatch_mv}
+    pick [hold_run {2k "(V(in) - 1.5) * (V(in) - 1.5)"} {2k "V(in)"}] \
+        {pedestal_bend_mv pedestal_bare_bend_mv pedestal_mismatch_mv}
 } -result {-0.999 0.000 0.000}
 
 test hold-bend-up {a pedestal that peaks at mid range bends positive} -match near -body {
-    pick [run_deck hold_switch [join [list [hold_stand_in hold_switch "V(in)"] \
-        [hold_stand_in hold_switch_bare "1 - (V(in) - 1.5) * (V(in) - 1.5)"]] \n]] {pedestal_bend_mv pedestal_bare_bend_mv}
+    pick [hold_run {2k "V(in)"} {2k "1 - (V(in) - 1.5) * (V(in) - 1.5)"}] {pedestal_bend_mv pedestal_bare_bend_mv}
 } -result {0.000 0.999}
+
+test hold-missing-cell {a bench without the bare switch prints no figure} -match near -body {
+    pick [run_deck hold_switch [hold_stand_in hold_switch 2k "V(in)"]] $hold_figures
+} -result {missing missing missing}
 
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)

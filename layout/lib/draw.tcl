@@ -329,62 +329,79 @@ proc column::tie_tracks {body_tracks strips ring_inner ring_width} {
     }
 }
 
-# Device sizes come from the xschem netlist: instance -> dict of nets, type,
-# w, l, nf, m and fingers. W is the width of one device of nf fingers. The
-# schematics draw a vector of one-finger instances, such as MA[31:0], so that
-# each finger gets its own mismatch and corner shift as in the layout, and the
-# fingers of a vector add up here.
-proc column::read_netlist {path} {
+# Instances of a kit model in a netlist, continuation lines joined, as a list
+# of the instance name and a dict of its model, the nets before the model and
+# its parameters in lower case, with m defaulting to 1.
+proc column::netlist_instances {path model} {
     if {![file exists $path]} {
         error "netlist $path is missing"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    set text [regsub -all {\n\+} $text " "]
-    set devices [dict create]
-    foreach line [split $text \n] {
+    set found {}
+    foreach line [split [regsub -all {\n\+} $text " "] \n] {
         set line [string trim $line]
-        if {![regexp -nocase {^x} $line] || ![regexp {sky130_fd_pr__(n|p)fet_g5v0d10v5} $line -> type]} {
+        if {![regexp -nocase {^x} $line] || ![regexp $model $line]} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
         set model_index [lsearch -regexp $words {^sky130_fd_pr__}]
-        set entry [dict create type $type nets [lrange $words 1 [expr {$model_index - 1}]]]
+        set entry [dict create model [lindex $words $model_index] nets [lrange $words 1 [expr {$model_index - 1}]] m 1]
         foreach word [lrange $words [expr {$model_index + 1}] end] {
             if {[regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
                 dict set entry [string tolower $key] $value
             }
         }
-        if {![dict exists $entry m]} {
-            dict set entry m 1
+        lappend found [lindex $words 0] $entry
+    }
+    return $found
+}
+
+# The members of a vector such as MA[31:0] join one entry, whose count key
+# adds up. A name that repeats without an index, or members that differ in
+# one of the keys, are refused.
+proc column::add_instance {devices word entry path what count keys} {
+    set instance [string range $word 1 end]
+    set name [regsub {\[\d+\]$} $instance ""]
+    if {[dict exists $devices $name]} {
+        if {$name eq $instance} {
+            error "$what $name appears twice in $path"
         }
+        set known [dict get $devices $name]
+        foreach key $keys {
+            if {[dict get $known $key] ne [dict get $entry $key]} {
+                error "instances of $name in $path differ in $key"
+            }
+        }
+        dict set entry $count [expr {[dict get $known $count] + [dict get $entry $count]}]
+    }
+    dict set devices $name $entry
+    return $devices
+}
+
+# Device sizes come from the xschem netlist: instance -> dict of nets, type,
+# w, l, nf, m and fingers. W is the width of one device of nf fingers. The
+# schematics draw a vector of one-finger instances, such as MA[31:0], so that
+# each finger gets its own mismatch and corner shift as in the layout, and the
+# fingers of a vector add up here.
+proc column::read_netlist {path} {
+    set devices [dict create]
+    foreach {word entry} [netlist_instances $path {sky130_fd_pr__[np]fet_g5v0d10v5}] {
+        regexp {sky130_fd_pr__(n|p)fet} [dict get $entry model] -> type
+        dict set entry type $type
         foreach key {w l nf m} {
             if {![dict exists $entry $key] || ![string is double -strict [dict get $entry $key]]} {
-                error "device [lindex $words 0] in $path has no numeric $key"
+                error "device $word in $path has no numeric $key"
             }
         }
         foreach key {nf m} {
             if {![string is integer -strict [dict get $entry $key]] || [dict get $entry $key] < 1} {
-                error "device [lindex $words 0] in $path has $key=[dict get $entry $key], not a positive integer"
+                error "device $word in $path has $key=[dict get $entry $key], not a positive integer"
             }
         }
         dict set entry fingers [expr {[dict get $entry nf] * [dict get $entry m]}]
-        set instance [string range [lindex $words 0] 1 end]
-        set name [regsub {\[\d+\]$} $instance ""]
-        if {[dict exists $devices $name]} {
-            if {$name eq $instance} {
-                error "device $name appears twice in $path"
-            }
-            set known [dict get $devices $name]
-            foreach key {type nets w l nf} {
-                if {[dict get $known $key] ne [dict get $entry $key]} {
-                    error "instances of $name in $path differ in $key"
-                }
-            }
-            dict set entry fingers [expr {[dict get $known fingers] + [dict get $entry fingers]}]
-        }
-        dict set devices $name $entry
+        set devices [add_instance $devices $word $entry $path device fingers {type nets w l nf}]
     }
     if {[dict size $devices] == 0} {
         error "netlist $path holds no 5 V device"

@@ -678,57 +678,21 @@ proc column::cap_array {name parameters} {
 # The schematics draw each bit as a vector of unit instances, such as
 # C7[127:0], whose counts add up here.
 proc column::read_mim_netlist {path} {
-    if {![file exists $path]} {
-        error "netlist $path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set text [regsub -all {\n\+} $text " "]
     set devices [dict create]
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {![regexp -nocase {^x} $line] || ![regexp {sky130_fd_pr__cap_mim_m3_1} $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set model_index [lsearch -regexp $words {^sky130_fd_pr__}]
-        set entry [dict create nets [lrange $words 1 [expr {$model_index - 1}]]]
-        foreach word [lrange $words [expr {$model_index + 1}] end] {
-            if {[regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
-                dict set entry [string tolower $key] $value
-            }
-        }
-        if {![dict exists $entry m]} {
-            dict set entry m 1
-        }
+    foreach {word entry} [netlist_instances $path {sky130_fd_pr__cap_mim_m3_1}] {
         foreach key {w l} {
             if {![dict exists $entry $key] || ![string is double -strict [dict get $entry $key]]} {
-                error "capacitor [lindex $words 0] in $path has no numeric $key"
+                error "capacitor $word in $path has no numeric $key"
             }
         }
         if {![string is integer -strict [dict get $entry m]] || [dict get $entry m] < 1} {
-            error "capacitor [lindex $words 0] in $path has m=[dict get $entry m], not a positive integer"
+            error "capacitor $word in $path has m=[dict get $entry m], not a positive integer"
         }
         if {[llength [dict get $entry nets]] != 2} {
-            error "capacitor [lindex $words 0] in $path has [llength [dict get $entry nets]] nets, not 2"
+            error "capacitor $word in $path has [llength [dict get $entry nets]] nets, not 2"
         }
         dict set entry count [dict get $entry m]
-        set instance [string range [lindex $words 0] 1 end]
-        set name [regsub {\[\d+\]$} $instance ""]
-        if {[dict exists $devices $name]} {
-            if {$name eq $instance} {
-                error "capacitor $name appears twice in $path"
-            }
-            set known [dict get $devices $name]
-            foreach key {nets w l} {
-                if {[dict get $known $key] ne [dict get $entry $key]} {
-                    error "instances of $name in $path differ in $key"
-                }
-            }
-            dict set entry count [expr {[dict get $known count] + [dict get $entry count]}]
-        }
-        dict set devices $name $entry
+        set devices [add_instance $devices $word $entry $path capacitor count {nets w l}]
     }
     if {[dict size $devices] == 0} {
         error "netlist $path holds no cap_mim_m3_1"
