@@ -488,8 +488,11 @@ and +1.37 mV at 2.5 V, against −3.14 mV, −0.38 mV and +3.68 mV for
 hold_switch_bare. The dummies halve the pedestal rather than cancel it,
 because the 100 kOhm resistor on the input side sends most of the channel
 charge to the hold capacitor, while a half-size dummy takes back only half of
-it. The hold switch's on-resistance has 2.4% of margin at ss_cold, and its
-size is the smallest of those tried that meets it.
+it. With the dummies the pedestal's magnitude reaches 1.94 mV at ff_hot and
+VDD 3.3 V, and no row limits it, for the reason given under the derivations.
+The hold switch's on-resistance has 2.4% of margin at ss_cold. Its size was
+chosen by schematic runs that are not kept in the project, as the smallest
+tried that meets the on-resistance row.
 
 The extracted wiring adds about 1.28 fF to each 9.25 fF injection unit, which
 the injection rows include, since it lies between the same two plates. The
