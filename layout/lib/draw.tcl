@@ -261,6 +261,19 @@ proc column::draw_rows {rows body {taps 0}} {
     return [dict create tracks $tracks strips $strips x_extent $x_extent y_bottom $y_bottom y_top [expr {$y_cursor + 0.6}]]
 }
 
+# A strap covers the tracks at ys and is at least 1 um long.
+proc column::strap_span {ys} {
+    variable track_width
+    set y_low [expr {[tcl::mathfunc::min {*}$ys] - $track_width / 2.0}]
+    set y_high [expr {[tcl::mathfunc::max {*}$ys] + $track_width / 2.0}]
+    if {$y_high - $y_low < 1.0} {
+        set middle [expr {($y_high + $y_low) / 2.0}]
+        set y_low [expr {$middle - 0.5}]
+        set y_high [expr {$middle + 0.5}]
+    }
+    return [list $y_low $y_high]
+}
+
 # Vertical metal 3 straps on both sides join every track of a net. The body
 # net is left to the guard ring. Returns the drawing extent and, for each net,
 # the left strap's rectangle for its port label.
@@ -284,13 +297,7 @@ proc column::draw_straps {drawn body} {
         foreach track [dict get $tracks $net] {
             lappend ys [lindex $track 0]
         }
-        set y_low [expr {[tcl::mathfunc::min {*}$ys] - $track_width / 2.0}]
-        set y_high [expr {[tcl::mathfunc::max {*}$ys] + $track_width / 2.0}]
-        if {$y_high - $y_low < 1.0} {
-            set middle [expr {($y_high + $y_low) / 2.0}]
-            set y_low [expr {$middle - 0.5}]
-            set y_high [expr {$middle + 0.5}]
-        }
+        lassign [strap_span $ys] y_low y_high
         foreach side {-1 1} {
             set xs [expr {$side * $offset}]
             rect metal3 [expr {$xs - $strap_width / 2.0}] $y_low [expr {$xs + $strap_width / 2.0}] $y_high

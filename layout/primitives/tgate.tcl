@@ -157,13 +157,7 @@ proc column::tgate_half {name row slots extent} {
                 [expr {max($x + $strap_width / 2.0, $track_right)}] [expr {$y + $track_width / 2.0}]
             column::via2 $x $y
         }
-        set y_low [expr {[tcl::mathfunc::min {*}$ys] - $track_width / 2.0}]
-        set y_high [expr {[tcl::mathfunc::max {*}$ys] + $track_width / 2.0}]
-        if {$y_high - $y_low < 1.0} {
-            set middle [expr {($y_high + $y_low) / 2.0}]
-            set y_low [expr {$middle - 0.5}]
-            set y_high [expr {$middle + 0.5}]
-        }
+        lassign [column::strap_span $ys] y_low y_high
         set x1 [expr {$x - $strap_width / 2.0}]
         set x2 [expr {$x + $strap_width / 2.0}]
         column::rect metal3 $x1 $y_low $x2 $y_high
