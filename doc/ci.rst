@@ -19,16 +19,16 @@ bench or a cell measures the whole run once on two cores, with
        at 40 samples and the mirror bench at five corners, 31 own tests
      - 77 s
    * - 2026-12-22
-     - 72da185
+     - d053bc1
      - nine reference cells through DRC, LVS and extraction, the pair and
        hold switch benches at 40 samples, the mirror bench at five corners,
        the injection, feedback and hold switch benches at five corners and
        both supplies, three planted faults, the layout check and 162 own
        tests
-     - 252 s
+     - 275 s
 
 Of the 77 s, the specification rows took 63 s, most of it the 40 pair samples,
-each of which loads the kit's models once. Of the 252 s, the specification
-rows took 161 s, DRC 25 s and the planted faults 27 s. A separate run of
+each of which loads the kit's models once. Of the 275 s, the specification
+rows took 178 s, DRC 26 s and the planted faults 40 s. A separate run of
 ``make own-tests`` took 58 s, of which the layout check's cases, each drawn in
-a fresh Magic, took 33 s in CI.
+a fresh Magic, took 26 s in CI.
