@@ -1,6 +1,4 @@
-package require tcltest
-namespace import tcltest::test tcltest::cleanupTests
-tcltest::configure -verbose {fail error}
+source tests/setup.tcl
 
 set folder build/tests/bench_logic
 file delete -force $folder
@@ -207,9 +205,4 @@ test hold-missing-cell {a bench without the bare switch prints no figure} -match
     pick [run_deck hold_switch [hold_stand_in hold_switch 2k "V(in)"]] $hold_figures
 } -result {missing missing missing}
 
-set passed $tcltest::numTests(Passed)
-set failed $tcltest::numTests(Failed)
-cleanupTests
-set handle [open build/tests/bench_logic.result w]
-puts $handle "$passed $failed"
-close $handle
+finish bench_logic

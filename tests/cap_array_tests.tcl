@@ -1,18 +1,5 @@
-package require tcltest
-namespace import tcltest::test tcltest::cleanupTests
-tcltest::configure -verbose {fail error}
-
-source layout/lib/draw.tcl
-foreach file [lsort [glob layout/primitives/*.tcl]] {
-    source $file
-}
-
-proc refusal {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "accepted"
-}
+source tests/setup.tcl
+load_generators
 
 # netlists written for the reader's cases
 set cases build/tests/cap_array
@@ -312,11 +299,5 @@ test mim-bank-reads {a bank of two bits} {
     column::mim_bank [column::read_mim_netlist $path]
 } {bits 2 w 2 l 2 tops {top top} bottoms {bottom0 bottom1}}
 
-set total [expr {$tcltest::numTests(Passed) + $tcltest::numTests(Failed)}]
-set passed $tcltest::numTests(Passed)
-set failed $tcltest::numTests(Failed)
-cleanupTests
-set handle [open build/tests/cap_array_tests.result w]
-puts $handle "$passed $failed"
-close $handle
+finish cap_array_tests
 quit -noprompt

@@ -1,18 +1,5 @@
-package require tcltest
-namespace import tcltest::test tcltest::cleanupTests
-tcltest::configure -verbose {fail error}
-
-source layout/lib/draw.tcl
-foreach file [lsort [glob layout/primitives/*.tcl]] {
-    source $file
-}
-
-proc refusal {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "accepted"
-}
+source tests/setup.tcl
+load_generators
 
 test diffpair-narrow {a finger under the kit minimum width} {
     refusal {column::diffpair pair_narrow {type p w 0.41 l 1 fingers 4 rows 1}}
@@ -139,11 +126,5 @@ test mirror-draws {a valid mirror draws and labels its ports} {
     lsort [dict keys [dict get $drawn ports]]
 } {cascode in mid_out mid_ref out source}
 
-set total [expr {$tcltest::numTests(Passed) + $tcltest::numTests(Failed)}]
-set passed $tcltest::numTests(Passed)
-set failed $tcltest::numTests(Failed)
-cleanupTests
-set handle [open build/tests/generators.result w]
-puts $handle "$passed $failed"
-close $handle
+finish generators
 quit -noprompt

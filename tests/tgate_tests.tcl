@@ -1,18 +1,5 @@
-package require tcltest
-namespace import tcltest::test tcltest::cleanupTests
-tcltest::configure -verbose {fail error}
-
-source layout/lib/draw.tcl
-foreach file [lsort [glob layout/primitives/*.tcl]] {
-    source $file
-}
-
-proc refusal {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "accepted"
-}
+source tests/setup.tcl
+load_generators
 
 # netlists for the reference reader, written where the tests may write
 set cases build/tests/tgate_cases
@@ -173,11 +160,5 @@ test reference-sizes {a reference takes its sizes from the netlist} {
     dict get [column::tgate_reference tg_sizes 1 $path] cell
 } {tg_sizes}
 
-set total [expr {$tcltest::numTests(Passed) + $tcltest::numTests(Failed)}]
-set passed $tcltest::numTests(Passed)
-set failed $tcltest::numTests(Failed)
-cleanupTests
-set handle [open build/tests/tgate_tests.result w]
-puts $handle "$passed $failed"
-close $handle
+finish tgate_tests
 quit -noprompt
