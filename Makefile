@@ -1,3 +1,5 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(sort $(basename $(notdir $(wildcard layout/reference/*.tcl))))
 LAYOUT_SOURCES := layout/make_cell.tcl layout/lib/draw.tcl $(wildcard layout/primitives/*.tcl)
@@ -34,10 +36,13 @@ own-tests: netlists layouts
 	magic -dnull -noconsole -rcfile $(MAGICRC) tests/cap_array_tests.tcl > build/tests/cap_array_tests.log 2>&1 \
 		|| { cat build/tests/cap_array_tests.log; exit 1; }
 	@grep -E "^==== .* FAILED|Total" build/tests/cap_array_tests.log || true
-	tclsh tests/bench_checks.tcl
+	tclsh tests/bench_checks.tcl > build/tests/bench_checks.log 2>&1 || { cat build/tests/bench_checks.log; exit 1; }
+	@grep -E "^==== .* FAILED|Total" build/tests/bench_checks.log || true
+	tclsh tests/workflow.tcl > build/tests/workflow.log 2>&1 || { cat build/tests/workflow.log; exit 1; }
+	@grep -E "^==== .* FAILED|Total" build/tests/workflow.log || true
 	tclsh tests/bench_logic.tcl > build/tests/bench_logic.log 2>&1 || { cat build/tests/bench_logic.log; exit 1; }
 	@grep -E "^==== .* FAILED|Total" build/tests/bench_logic.log || true
-	@tclsh tests/summary.tcl build/tests generators tgate_tests cap_array_tests bench_checks bench_logic layout_check
+	@tclsh tests/summary.tcl build/tests generators tgate_tests cap_array_tests bench_checks bench_logic workflow layout_check
 
 test: own-tests check-layout signoff
 

@@ -14,7 +14,20 @@ This repository holds a library of Magic Tcl layout primitives for the SKY130 5 
 | signoff | the project's sign-off command |
 | GNU make, Tcl 8.6 | the build and the project's own tests |
 
-The sky130A kit is read from `$PDK_ROOT/sky130A`. The sign-off command `signoff` judges DRC, LVS, extraction and every row of the specification on the extracted netlists. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
+The project assumes every tool on PATH and the sky130A kit in `$PDK_ROOT/sky130A`. The Makefile and `.ci/run` take `PDK_ROOT` from the environment and default it to `/opt/pdk`, where the project's machines hold the kit. On the project's machines all tools above are installed, and `.ci/run` adds make, Tcl, tcllib and the KLayout Python module where they are missing. Elsewhere, Magic and netgen come from Open Circuit Design, xschem and ngspice from their own project sites, the KLayout Python module from PyPI (`pip install klayout`), and the sky130A kit from open_pdks, built with Magic's device generators in `libs.tech/magic`. The sign-off command `signoff` belongs to the project's machines and is not part of this repository.
+
+## Sign-off and exit status
+
+`signoff` judges DRC, LVS, extraction and every row of the specification on the extracted netlists. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+
+| Last line | Meaning | Exit status of `signoff` and `make` |
+| --- | --- | --- |
+| `SIGNOFF PASS` | every check passed | 0 |
+| `SIGNOFF OPEN` | everything that failed is on the list of open items in `signoff/pending` | 0 |
+| `SIGNOFF FAIL` | a check failed that is not on the list | 1, and make stops with an error |
+| `SIGNOFF ERROR` | the configuration could not be read | 2, and make stops with an error |
+
+So `make` and `make test` succeed on an open sign-off. Read the last line and `signoff/pending` to see what is not signed off yet.
 
 ## Commands
 
@@ -25,6 +38,24 @@ The sky130A kit is read from `$PDK_ROOT/sky130A`. The sign-off command `signoff`
 | `make test` | runs the project's own tests, the layout check and then the same sign-off |
 
 `make test` ends its own tests with a line `N passed, N failed`. CI runs `.ci/run`, which installs what it needs, calls `make test` and prints `signoff/pending`.
+
+## Calling a primitive
+
+Each primitive is a Tcl procedure in the `column` namespace that takes a cell name and a dictionary of parameters, draws the cell in Magic and returns a dictionary that holds its ports. Parameters left out keep their defaults, and a request that the generator cannot draw is refused with an error before anything is painted. The script below draws an NMOS pair of your own inside a p-tap ring and writes its GDS. Save it as `my_pair.tcl` in the project's root and run it there with `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc my_pair.tcl`. In Magic's console, started with the same rcfile from the project's root, type the same lines without the last one and the cell opens in the layout window. `make test` runs this example as written here.
+
+```tcl
+source layout/lib/draw.tcl
+foreach file [lsort [glob layout/primitives/*.tcl]] {
+    source $file
+}
+set pair [column::diffpair my_pair_core {type n w 4 l 2 fingers 8 rows 2}]
+column::reference_cell my_pair $pair ptap {gate_a gate_b drain_a drain_b source}
+puts "my_pair ports: [lsort [dict keys [dict get $pair ports]]]"
+column::write_gds my_pair build/example/my_pair.gds
+quit -noprompt
+```
+
+The parameters of each primitive and the requests that it refuses are listed in `doc/primitives.rst`.
 
 ## Layout
 
