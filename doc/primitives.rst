@@ -256,21 +256,83 @@ one instance of a vector such as ``C7[127:0]``.
 Refused requests
 ================
 
-A generator stops with an error before it draws when a finger is narrower or
-shorter than the kit's minimum for the 5 V devices, when the device type is
-not ``n`` or ``p``, when a pair's finger count cannot be split into ABBA
-segments over its rows, when a mirror's ratio holds a count that is not a
-positive integer or more than one odd count, when a parameter is unknown, and
-when a finger is too narrow for the tracks that its row needs. The tests in
-``tests/generators.tcl`` hold one case for each.
+A generator stops with an error before it draws anything when a request
+breaks one of the rules below. The error names the parameter or the nets
+concerned and the value given, and an upper limit's error also says where the
+limit comes from.
 
-The capacitor array refuses a bit count outside 1 to 8, a unit size that is
-not a number, lies outside the kit's 2 um to 30 um or is off the 0.01 um grid,
-an unknown top mode, net names that repeat or do not match the bit count, and
-a unit too small for its tracks. The transmission gate refuses an odd finger
-count with dummies, a dummies value other than 0 or 1, fingers too narrow for
-the signal tracks, and net names that clash. Their cases are in
-``tests/cap_array_tests.tcl`` and ``tests/tgate_tests.tcl``.
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Generators
+     - Refused when
+   * - any
+     - pair, mirror, capacitor array, transmission gate
+     - the generator has no parameter of that name
+   * - type
+     - pair, mirror
+     - it is neither ``n`` nor ``p``
+   * - finger width
+     - pair, mirror, transmission gate
+     - it is not a number, is under the kit's minimum, is over 1010 um, the
+       widest finger that the model bins of nfet_g5v0d10v5 and
+       pfet_g5v0d10v5 cover, or is too narrow for the tracks that its row
+       needs
+   * - length
+     - pair, mirror, transmission gate
+     - it is not a number, is under the kit's minimum, or is over 20.2 um, the
+       longest that the same bins cover
+   * - finger count
+     - pair, mirror, transmission gate
+     - it is not a positive integer or is over 1000. A pair's count must also
+       split into ABBA segments over its rows, and with dummies a switch's
+       counts must be even.
+   * - rows
+     - pair
+     - it is not a positive integer or is over 100
+   * - ratio, outputs
+     - mirror
+     - an entry is not a positive integer, more than one entry is odd, the
+       entries add up to more than 64 units, or the outputs do not match the
+       entries
+   * - dummies
+     - transmission gate
+     - it is neither 0 nor 1
+   * - bits, top
+     - capacitor array
+     - the bit count is outside its range in the parameter table, or the top
+       mode is neither ``common`` nor ``split``
+   * - w, l
+     - capacitor array
+     - it is not a number, lies outside the range of the kit's cap_mim_m3_1
+       generator, is off the 0.01 um grid, or leaves the unit too narrow for
+       its bottom plate tracks
+   * - box, width
+     - rings
+     - a coordinate or the width is not a number or is farther than
+       1000000 um from the origin, the box is empty, or the width is under
+       the 0.29 um that a tap contact needs
+   * - net names
+     - pair, mirror, capacitor array, transmission gate
+     - a name is empty or holds a character other than a letter, a digit or
+       an underscore, starts with a digit, two nets share a name, two names
+       differ only in case, or the count of a net list does not match the
+       bits
+
+Sizes and the finger, row and unit counts are read only as plain decimal
+numbers, because Tcl would otherwise take ``inf``, ``nan`` and hexadecimal as
+sizes and read a count with a leading zero as octal. With the longest fingers,
+the count limits keep the longest mirror row under 1.4 m, well inside the
+5.3 m that Magic's coordinates reach. Names that differ only in case are one
+net to a netlist, which folds case. The mirror's inner nets between each
+mirror device and its cascode count as nets too. They are ``mid_ref`` for the reference and
+``mid_NAME`` for an output called ``NAME`` or ``out_NAME``.
+
+The cases are in ``tests/generators.tcl``, ``tests/tgate_tests.tcl`` and
+``tests/cap_array_tests.tcl``. They include every kind of clash, values that
+are not numbers, negative values, and a value just past each upper limit,
+which is refused, beside the limit itself, which draws.
 
 Planted fault
 -------------

@@ -42,7 +42,7 @@ test cap-short {a unit length under the kit minimum} {
 
 test cap-wide {a unit width over the kit maximum} {
     refusal {column::cap_array cap_wide {bits 2 w 30.01 l 2}}
-} {unit width 30.01 um is over the kit maximum of 30.0 um}
+} {unit width 30.01 um is over the kit maximum of 30.0 um, the largest side that the kit's cap_mim_m3_1 generator draws}
 
 test cap-text {a size that is not a number} {
     refusal {column::cap_array cap_text {bits 2 w two l 2}}
@@ -70,7 +70,65 @@ test cap-top-names {a split top with one name} {
 
 test cap-repeated-names {a net name used twice} {
     refusal {column::cap_array cap_repeated_names {bits 2 bottom_nets {a b} shield a}}
-} {net names 'a b top a' repeat a name}
+} {nets bottom net of bit 0 and shield are both 'a'}
+
+test cap-clash-bottoms {two bits on one bottom net} {
+    refusal {column::cap_array cap_clash_bottoms {bits 2 bottom_nets {a a}}}
+} {nets bottom net of bit 0 and bottom net of bit 1 are both 'a'}
+
+test cap-clash-plates {a bottom net named like the top net} {
+    refusal {column::cap_array cap_clash_plates {bits 2 bottom_nets {a b} top_nets {b}}}
+} {nets bottom net of bit 1 and top net are both 'b'}
+
+test cap-clash-tops {two split top plates on one net} {
+    refusal {column::cap_array cap_clash_tops {bits 2 top split top_nets {t t}}}
+} {nets top net of bit 0 and top net of bit 1 are both 't'}
+
+test cap-clash-shield {the shield on the top net} {
+    refusal {column::cap_array cap_clash_shield {bits 2 shield top}}
+} {nets top net and shield are both 'top'}
+
+test cap-clash-case {bottom nets whose names differ only in case} {
+    refusal {column::cap_array cap_clash_case {bits 2 bottom_nets {Bit bit}}}
+} {nets bottom net of bit 0 'Bit' and bottom net of bit 1 'bit' differ only in case, and a netlist takes them as one}
+
+test cap-net-empty {an empty bottom net name} {
+    refusal {column::cap_array cap_net_empty {bits 2 bottom_nets {a {}}}}
+} {net name for bottom net of bit 1 is empty}
+
+test cap-shield-empty {an empty shield name} {
+    refusal {column::cap_array cap_shield_empty {bits 2 shield {}}}
+} {net name for shield is empty}
+
+test cap-net-slash {a name that Magic will not label} {
+    refusal {column::cap_array cap_net_slash {bits 2 shield vss/a}}
+} {net name 'vss/a' for shield is not a plain name}
+
+# Both unit sides refuse values that are not numbers, a negative value and
+# one just past the kit's largest, and draw one at the largest.
+set reason "the largest side that the kit's cap_mim_m3_1 generator draws"
+foreach {parameter what} {w "unit width" l "unit length"} {
+    foreach {case value message} [list \
+            huge 1e9 "$what 1e9 um is over the kit maximum of 30.0 um, $reason" \
+            infinite inf "$what 'inf' is not a number of um" \
+            nan nan "$what 'nan' is not a number of um" \
+            word one "$what 'one' is not a number of um" \
+            empty {} "$what '' is not a number of um" \
+            negative -1 "$what -1 um is under the kit minimum of 2.0 um" \
+            past 30.01 "$what 30.01 um is over the kit maximum of 30.0 um, $reason"] {
+        test cap-$parameter-$case "unit $parameter of '$value'" \
+            [list refusal [list column::cap_array cap_${parameter}_$case [dict create bits 1 $parameter $value]]] $message
+    }
+    set request [list column::cap_array cap_${parameter}_largest [dict create bits 1 $parameter 30]]
+    test cap-$parameter-largest "the largest unit $parameter draws" "dict get \[$request\] cell" cap_${parameter}_largest
+}
+
+test cap-kit-limits {the unit size limits are those of the kit's generator} {
+    set kit [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    set limits $column::mim_limits
+    list [expr {[dict get $kit wmin] == [dict get $limits min] && [dict get $kit lmin] == [dict get $limits min]}] \
+        [expr {[dict get $kit wmax] == [dict get $limits max] && [dict get $kit lmax] == [dict get $limits max]}]
+} {1 1}
 
 test cap-split-bits {a split top one bit past its limit} {
     refusal {column::cap_array cap_split_bits {bits 5 top split}}

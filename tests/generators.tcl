@@ -126,5 +126,201 @@ test mirror-draws {a valid mirror draws and labels its ports} {
     lsort [dict keys [dict get $drawn ports]]
 } {cascode in mid_out mid_ref out source}
 
+test diffpair-clash-gates {both gates on one net} {
+    refusal {column::diffpair pair_clash_gates {type n w 4 l 0.5 fingers 2 gate_b gate_a}}
+} {nets gate_a and gate_b are both 'gate_a'}
+
+test diffpair-clash-drain {a drain on the source net} {
+    refusal {column::diffpair pair_clash_drain {type n w 4 l 0.5 fingers 2 drain_b source}}
+} {nets drain_b and source are both 'source'}
+
+test diffpair-clash-body {the body on the source net} {
+    refusal {column::diffpair pair_clash_body {type p w 4 l 0.5 fingers 2 body vdd source vdd}}
+} {nets source and body are both 'vdd'}
+
+test diffpair-clash-case {drains whose names differ only in case} {
+    refusal {column::diffpair pair_clash_case {type n w 4 l 0.5 fingers 2 drain_a Out drain_b out}}
+} {nets drain_a 'Out' and drain_b 'out' differ only in case, and a netlist takes them as one}
+
+test diffpair-net-empty {an empty drain name} {
+    refusal {column::diffpair pair_net_empty {type n w 4 l 0.5 fingers 2 drain_a {}}}
+} {net name for drain_a is empty}
+
+test diffpair-net-slash {a name that Magic will not label} {
+    refusal {column::diffpair pair_net_slash {type n w 4 l 0.5 fingers 2 source tail/a}}
+} {net name 'tail/a' for source is not a plain name}
+
+test mirror-clash-outputs {two outputs of one name} {
+    refusal {column::mirror mirror_clash_outputs {type n w 4 l 1 nf 2 ratio {1 2 2} outputs {out out}}}
+} {nets output 1 and output 2 are both 'out'}
+
+test mirror-clash-input {an output named like the input} {
+    refusal {column::mirror mirror_clash_input {type n w 4 l 1 nf 2 ratio {1 2} outputs {in}}}
+} {nets in and output 1 are both 'in'}
+
+test mirror-clash-inner {two outputs with one inner net} {
+    refusal {column::mirror mirror_clash_inner {type n w 4 l 1 nf 2 ratio {1 2 2} outputs {out_a a}}}
+} {nets inner net of output 1 and inner net of output 2 are both 'mid_a'}
+
+test mirror-clash-inner-reference {an output whose inner net is the reference's} {
+    refusal {column::mirror mirror_clash_reference {type n w 4 l 1 nf 2 ratio {1 2} outputs {out_ref}}}
+} {nets inner net of in and inner net of output 1 are both 'mid_ref'}
+
+test mirror-clash-port-inner {a port named like an inner net} {
+    refusal {column::mirror mirror_clash_port {type n w 4 l 1 nf 2 ratio {1 2} cascode mid_out}}
+} {nets cascode and inner net of output 1 are both 'mid_out'}
+
+test mirror-clash-body {the body on the source net} {
+    refusal {column::mirror mirror_clash_body {type n w 4 l 1 nf 2 ratio {1 2} body source}}
+} {nets source and body are both 'source'}
+
+test mirror-clash-case {an output whose name differs from the input's only in case} {
+    refusal {column::mirror mirror_clash_case {type n w 4 l 1 nf 2 ratio {1 2} outputs {IN}}}
+} {nets in 'in' and output 1 'IN' differ only in case, and a netlist takes them as one}
+
+test mirror-net-empty {an empty input name} {
+    refusal {column::mirror mirror_net_empty {type n w 4 l 1 nf 2 ratio {1 2} in {}}}
+} {net name for in is empty}
+
+test mirror-net-space {an output name with a space} {
+    refusal {column::mirror mirror_net_space {type n w 4 l 1 nf 2 ratio {1 2} outputs {{out 1}}}}
+} {net name 'out 1' for output 1 is not a plain name}
+
+# Every size parameter refuses values that are not numbers, a negative value
+# and one just past the kit's largest, and draws one at the largest.
+set width_reason "the widest finger that the 5 V device models cover"
+set length_reason "the longest that the 5 V device models cover"
+foreach {generator base parameter what low high past reason} [list \
+        diffpair {type n w 4 l 0.5 fingers 2 rows 1} w "finger width" 0.42 1010 1010.005 $width_reason \
+        diffpair {type n w 4 l 0.5 fingers 2 rows 1} l length 0.5 20.2 20.205 $length_reason \
+        mirror {type n w 4 l 0.5 cascode_l 0.5 nf 1 ratio {1 2}} w "finger width" 0.42 1010 1010.005 $width_reason \
+        mirror {type n w 4 l 0.5 cascode_l 0.5 nf 1 ratio {1 2}} l length 0.5 20.2 20.205 $length_reason \
+        mirror {type n w 4 l 0.5 cascode_l 0.5 nf 1 ratio {1 2}} cascode_l length 0.5 20.2 20.205 $length_reason] {
+    foreach {case value message} [list \
+            huge 1e9 "$what 1e9 um is over the kit maximum of $high um, $reason" \
+            infinite inf "$what 'inf' is not a number of um" \
+            nan nan "$what 'nan' is not a number of um" \
+            word one "$what 'one' is not a number of um" \
+            hexadecimal 0x10 "$what '0x10' is not a number of um" \
+            empty {} "$what '' is not a number of um" \
+            negative -1 "$what -1 um is under the kit minimum of $low um" \
+            past $past "$what $past um is over the kit maximum of $high um, $reason"] {
+        set cell ${generator}_${parameter}_$case
+        test $generator-$parameter-$case "$parameter of '$value'" \
+            [list refusal [list column::$generator $cell [dict replace $base $parameter $value]]] $message
+    }
+    set cell ${generator}_${parameter}_largest
+    set request [list column::$generator $cell [dict replace $base $parameter $high]]
+    test $generator-$parameter-largest "the largest $parameter draws" "dict get \[$request\] cell" $cell
+}
+
+test diffpair-rows-past {one row more than the limit} {
+    refusal {column::diffpair pair_rows_past {type n w 4 l 0.5 fingers 202 rows 101}}
+} {row count 101 is over the limit of 100, which keeps the cell well inside Magic's coordinates}
+
+test diffpair-rows-word {a row count that is not a number} {
+    refusal {column::diffpair pair_rows_word {type n w 4 l 0.5 fingers 4 rows two}}
+} {row count 'two' is not a positive integer}
+
+test diffpair-rows-largest {the largest row count draws} {
+    dict get [column::diffpair pair_rows_largest {type n w 4 l 0.5 fingers 200 rows 100}] cell
+} pair_rows_largest
+
+test diffpair-fingers-past {one finger more than the limit} {
+    refusal {column::diffpair pair_fingers_past {type n w 4 l 0.5 fingers 1001 rows 1}}
+} {finger count 1001 is over the limit of 1000, which keeps the cell well inside Magic's coordinates}
+
+test diffpair-fingers-octal {a finger count with a leading zero, which Tcl reads as octal} {
+    refusal {column::diffpair pair_fingers_octal {type n w 4 l 0.5 fingers 010 rows 1}}
+} {finger count '010' is not a positive integer}
+
+test diffpair-fingers-largest {the largest finger count draws} {
+    dict get [column::diffpair pair_fingers_largest {type n w 4 l 0.5 fingers 1000 rows 1}] cell
+} pair_fingers_largest
+
+test mirror-fingers-past {a unit of one finger more than the limit} {
+    refusal {column::mirror mirror_fingers_past {type n w 4 l 0.5 nf 1001 ratio {1 2}}}
+} {finger count 1001 is over the limit of 1000, which keeps the cell well inside Magic's coordinates}
+
+test mirror-fingers-huge {a unit finger count far past the limit} {
+    refusal {column::mirror mirror_fingers_huge {type n w 4 l 0.5 nf 1000000000 ratio {1 2}}}
+} {finger count 1000000000 is over the limit of 1000, which keeps the cell well inside Magic's coordinates}
+
+test mirror-units-past {a ratio of one unit more than the limit} {
+    refusal {column::mirror mirror_units_past {type n w 4 l 0.5 nf 1 ratio {33 32}}}
+} {ratio '33 32' holds 65 units, over the limit of 64, which keeps the cell well inside Magic's coordinates}
+
+test mirror-units-huge {a ratio far past the limit} {
+    refusal {column::mirror mirror_units_huge {type n w 4 l 0.5 nf 1 ratio {1 1000000000}}}
+} {ratio '1 1000000000' holds 1000000001 units, over the limit of 64, which keeps the cell well inside Magic's coordinates}
+
+test mirror-units-largest {a ratio at the unit limit draws} {
+    dict get [column::mirror mirror_units_largest {type n w 4 l 0.5 nf 1 ratio {32 32}}] cell
+} mirror_units_largest
+
+# The ring's box and width are refused when they are not numbers or would
+# carry the cell out of reach, and drawn at the limit.
+set reach "a limit that keeps the cell well inside Magic's coordinates"
+foreach {case arguments message} [list \
+        huge {0 0 1e9 5} "ring x2 1e9 um is farther than 1000000 um from the origin, $reach" \
+        infinite {0 inf 5 5} "ring y1 'inf' is not a number of um" \
+        nan {nan 0 5 5} "ring x1 'nan' is not a number of um" \
+        word {0 0 5 5 one} "ring width 'one' is not a number of um" \
+        empty {0 0 5 {}} "ring y2 '' is not a number of um" \
+        past {-1000000.005 0 5 5} "ring x1 -1000000.005 um is farther than 1000000 um from the origin, $reach" \
+        width-past {0 0 5 5 1000000.005} "ring width 1000000.005 um is farther than 1000000 um from the origin, $reach" \
+        negative {0 0 5 5 -1} "ring width -1 um is under the 0.29 um that a tap contact needs"] {
+    foreach generator {nwell_ring ptap_ring} {
+        test $generator-$case "a ring of $arguments" \
+            [list refusal [list column::$generator ${generator}_$case {*}$arguments]] $message
+    }
+}
+
+test nwell_ring-largest {a ring at the limit of the box and width draws} {
+    dict get [column::nwell_ring nwell_ring_largest -1000000 0 1000000 5 1000000] cell
+} nwell_ring_largest
+
+test ptap_ring-largest {a ring at the limit of the box draws} {
+    dict get [column::ptap_ring ptap_ring_largest -1000000 -1000000 1000000 1000000] cell
+} ptap_ring_largest
+
+# Smallest and largest finger width and length that the model bins of a
+# device cover, in um.
+proc model_bins {model} {
+    set path $::env(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_fet.spice
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -indices "\n\\.subckt\\s+$model\\s" $text found]} {
+        error "$path has no subcircuit $model"
+    }
+    set end [string first "\n.ends" $text [lindex $found 1]]
+    set body [string range $text [lindex $found 1] $end]
+    set limits {}
+    foreach {size key pick} {w wmin min w wmax max l lmin min l lmax max} {
+        set values {}
+        foreach {match value} [regexp -all -inline "\\m$key\\s*=\\s*(\\S+)" $body] {
+            lappend values [expr {$value * 1e6}]
+        }
+        if {[llength $values] == 0} {
+            error "$model has no $key in $path"
+        }
+        dict set limits $size $pick [format %g [tcl::mathfunc::$pick {*}$values]]
+    }
+    return $limits
+}
+
+foreach model {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5} {
+    test kit-bins-$model "the model bins of $model" [list model_bins $model] {w {min 0.42 max 1010} l {min 0.5 max 20.2}}
+}
+
+test kit-limits {the generators take their size limits from the model bins} {
+    list $column::kit_min $column::kit_max
+} {{w 0.42 l 0.5} {w 1010 l 20.2}}
+
+test kit-bins-missing {a model that the kit does not have} {
+    refusal {model_bins sky130_fd_pr__nfet_nokit}
+} "$env(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_fet.spice has no subcircuit sky130_fd_pr__nfet_nokit"
+
 finish generators
 quit -noprompt

@@ -56,7 +56,7 @@ test tgate-tracks-edge {the narrowest finger that holds both tracks draws} {
 
 test tgate-width-text {a finger width that is not a number} {
     refusal {column::tgate tg_width_text {n_width wide}}
-} {finger width wide um is under the kit minimum of 0.42 um}
+} {finger width 'wide' is not a number of um}
 
 test tgate-fingers {a finger count of zero} {
     refusal {column::tgate tg_fingers {p_fingers 0 dummies 0}}
@@ -81,6 +81,59 @@ test tgate-clash-default {a net renamed onto another port's default name} {
 test tgate-net-name {a net name with a space} {
     refusal {column::tgate tg_net_name {in {top 0}}}
 } {net name 'top 0' for in is not a plain name}
+
+test tgate-clash-case {in and out whose names differ only in case} {
+    refusal {column::tgate tg_clash_case {in Hold out hold}}
+} {nets in 'Hold' and out 'hold' differ only in case, and a netlist takes them as one}
+
+test tgate-clash-body {a signal on the NMOS body net} {
+    refusal {column::tgate tg_clash_body {out vss}}
+} {nets out and vss are both 'vss'}
+
+test tgate-net-empty {an empty gate name} {
+    refusal {column::tgate tg_net_empty {on {}}}
+} {net name for on is empty}
+
+test tgate-net-slash {a name that Magic will not label} {
+    refusal {column::tgate tg_net_slash {vdd avdd/2}}
+} {net name 'avdd/2' for vdd is not a plain name}
+
+# Every size parameter refuses values that are not numbers, a negative value
+# and one just past the kit's largest, and draws one at the largest.
+set width_reason "the widest finger that the 5 V device models cover"
+set length_reason "the longest that the 5 V device models cover"
+foreach {parameter what low high past reason} [list \
+        n_width "finger width" 0.42 1010 1010.005 $width_reason \
+        p_width "finger width" 0.42 1010 1010.005 $width_reason \
+        n_length length 0.5 20.2 20.205 $length_reason \
+        p_length length 0.5 20.2 20.205 $length_reason] {
+    foreach {case value message} [list \
+            huge 1e9 "$what 1e9 um is over the kit maximum of $high um, $reason" \
+            overflow 1e999 "$what 1e999 um is over the kit maximum of $high um, $reason" \
+            infinite inf "$what 'inf' is not a number of um" \
+            nan nan "$what 'nan' is not a number of um" \
+            word one "$what 'one' is not a number of um" \
+            empty {} "$what '' is not a number of um" \
+            negative -1 "$what -1 um is under the kit minimum of $low um" \
+            past $past "$what $past um is over the kit maximum of $high um, $reason"] {
+        test tgate-$parameter-$case "$parameter of '$value'" \
+            [list refusal [list column::tgate tg_${parameter}_$case [dict create dummies 0 $parameter $value]]] $message
+    }
+    set request [list column::tgate tg_${parameter}_largest [dict create dummies 0 n_fingers 1 p_fingers 1 $parameter $high]]
+    test tgate-$parameter-largest "the largest $parameter draws" "dict get \[$request\] cell" tg_${parameter}_largest
+}
+
+test tgate-fingers-past {one NMOS finger more than the limit} {
+    refusal {column::tgate tg_fingers_past {dummies 0 n_fingers 1001}}
+} {finger count 1001 is over the limit of 1000, which keeps the cell well inside Magic's coordinates}
+
+test tgate-fingers-octal {a PMOS finger count with a leading zero, which Tcl reads as octal} {
+    refusal {column::tgate tg_fingers_octal {dummies 0 p_fingers 010}}
+} {finger count '010' is not a positive integer}
+
+test tgate-fingers-largest {the largest finger count draws} {
+    dict get [column::tgate tg_fingers_largest {dummies 0 n_fingers 1000 p_fingers 1}] cell
+} tg_fingers_largest
 
 test tgate-dummies-two {dummies neither 0 nor 1} {
     refusal {column::tgate tg_dummies_two {dummies 2}}

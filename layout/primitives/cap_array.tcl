@@ -315,15 +315,8 @@ proc column::split_places {bits columns rows} {
 
 proc column::check_cap_size {what value} {
     variable mim_limits
-    if {![string is double -strict $value]} {
-        error "unit $what '$value' is not a number of um"
-    }
-    if {$value < [dict get $mim_limits min]} {
-        error "unit $what $value um is under the kit minimum of [dict get $mim_limits min] um"
-    }
-    if {$value > [dict get $mim_limits max]} {
-        error "unit $what $value um is over the kit maximum of [dict get $mim_limits max] um"
-    }
+    check_size "unit $what" $value [dict get $mim_limits min] [dict get $mim_limits max] \
+        "the largest side that the kit's cap_mim_m3_1 generator draws"
     if {abs($value * 100 - round($value * 100)) > 1e-6} {
         error "unit $what $value um is off the 0.01 um grid"
     }
@@ -392,14 +385,18 @@ proc column::cap_array {name parameters} {
         error "[llength $top_nets] top net names for a $top top with $bits bits"
     }
     set all [list {*}$bottom_nets {*}$top_nets $shield]
-    foreach net $all {
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
-            error "net name '$net' is not a plain identifier"
-        }
+    set nets {}
+    set bit 0
+    foreach net $bottom_nets {
+        lappend nets "bottom net of bit $bit" $net
+        incr bit
     }
-    if {[llength [unique $all]] != [llength $all]} {
-        error "net names '$all' repeat a name"
+    set bit 0
+    foreach net $top_nets {
+        lappend nets [expr {$top eq "common" ? "top net" : "top net of bit $bit"}] $net
+        incr bit
     }
+    check_nets [list {*}$nets shield $shield]
     set contact [expr {floor(($w - 0.4 - $via_gap - $via4_size) * 100 + 1e-6) / 100.0}]
 
     set unit [mim_unit $w $l $contact]

@@ -11,12 +11,13 @@ proc column::diffpair {name parameters} {
     }
     dict with request {}
     column::check_device $type $w $l 1
-    if {![string is integer -strict $rows] || $rows < 1} {
-        error "row count '$rows' is not a positive integer"
-    }
-    if {![string is integer -strict $fingers] || $fingers < 2 || $fingers % (2 * $rows) != 0} {
+    column::check_count "row count" $rows [dict get $column::count_limits rows]
+    column::check_count "finger count" $fingers [dict get $column::count_limits fingers]
+    if {$fingers < 2 || $fingers % (2 * $rows) != 0} {
         error "finger count '$fingers' must be a positive multiple of [expr {2 * $rows}] for an ABBA centroid in $rows rows"
     }
+    column::check_nets [list gate_a $gate_a gate_b $gate_b drain_a $drain_a drain_b $drain_b \
+        source $source body $body]
     set segment [expr {$fingers / (2 * $rows)}]
     set a [dict create gate $gate_a source $source drain $drain_a]
     set b [dict create gate $gate_b source $source drain $drain_b]

@@ -20,14 +20,20 @@ proc column::mirror {name parameters} {
         error "[llength $outputs] output names for [expr {[llength $ratio] - 1}] outputs"
     }
     set odd 0
+    set total 0
     foreach units $ratio {
-        if {![string is integer -strict $units] || $units < 1} {
+        if {![regexp {^[1-9][0-9]*$} $units]} {
             error "ratio entry '$units' is not a positive integer"
         }
         incr odd [expr {$units % 2}]
+        set total [expr {$total + $units}]
     }
     if {$odd > 1} {
         error "ratio '$ratio' has $odd odd unit counts; a common centroid in one row allows one"
+    }
+    set limit [dict get $column::count_limits units]
+    if {$total > $limit} {
+        error "ratio '$ratio' holds $total units, over the limit of $limit, which keeps the cell well inside Magic's coordinates"
     }
     set names [list $in {*}$outputs]
     set middles {}
@@ -40,6 +46,19 @@ proc column::mirror {name parameters} {
             lappend middles mid_$net
         }
     }
+    set roles [list in]
+    set nets [list in $in]
+    set index 1
+    foreach net $outputs {
+        lappend roles "output $index"
+        lappend nets "output $index" $net
+        incr index
+    }
+    lappend nets cascode $cascode source $source body $body
+    foreach role $roles middle $middles {
+        lappend nets "inner net of $role" $middle
+    }
+    column::check_nets $nets
     set order [column::centroid_order $ratio]
     set dummy [dict create dummy 1]
     set mirror_islands [list $dummy]

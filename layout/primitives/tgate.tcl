@@ -32,18 +32,7 @@ proc column::tgate {name parameters} {
             error "finger width $finger um is too narrow for 2 source and drain tracks"
         }
     }
-    set roles {in out on off vdd vss}
-    set seen [dict create]
-    foreach role $roles {
-        set net [dict get $request $role]
-        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
-            error "net name '$net' for $role is not a plain name"
-        }
-        if {[dict exists $seen $net]} {
-            error "nets [dict get $seen $net] and $role are both '$net'"
-        }
-        dict set seen $net $role
-    }
+    column::check_nets [list in $in out $out on $on off $off vdd $vdd vss $vss]
 
     set n_row [column::tgate_row n $n_width $n_length $n_fingers $dummies $on $off $in $out]
     set p_row [column::tgate_row p $p_width $p_length $p_fingers $dummies $off $on $in $out]
