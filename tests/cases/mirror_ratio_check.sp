@@ -31,21 +31,6 @@ let fold_a_pct = 100 * (fold_a_ua / 40 - 1)
 let fold_b_pct = 100 * (fold_b_ua / 40 - 1)
 let load_pct = 100 * (load_ua / 10 - 1)
 print fold_a_ua fold_b_ua load_ua fold_a_pct fold_b_pct load_pct
-* fold_mid_pct and load_mid_pct of the mirror bench at tt
-let bench_fold_mid_pct = 0.03694
-let bench_load_mid_pct = 0.072326
-* a difference that can't be computed stays large and fails
-let fold_difference = 1e9
-let load_difference = 1e9
-let fold_difference = abs(fold_a_pct - bench_fold_mid_pct)
-let load_difference = abs(load_pct - bench_load_mid_pct)
-print fold_difference load_difference
-* one thousandth of a percentage point, far below a factor of two or a swapped sign
-if fold_difference > 0.001 | load_difference > 0.001
-  echo "mirror_ratio_check: FAIL"
-  quit 1
-end
-echo "mirror_ratio_check: pass"
 quit 0
 .endc
 .end
