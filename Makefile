@@ -1,8 +1,9 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(sort $(basename $(notdir $(wildcard layout/reference/*.tcl))))
 LAYOUT_SOURCES := layout/make_cell.tcl layout/lib/draw.tcl $(wildcard layout/primitives/*.tcl)
+COUPLING_CELLS := input_pair fold_mirror load_mirror
 
-.PHONY: all layouts netlists signoff test own-tests clean
+.PHONY: all layouts netlists signoff test own-tests coupling clean
 .DELETE_ON_ERROR:
 
 all: layouts signoff
@@ -17,6 +18,15 @@ build/gds/%.gds: layout/reference/%.tcl build/xschem/%.spice $(LAYOUT_SOURCES)
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/make_cell.tcl > build/gds/$*.log 2>&1 \
 		|| { cat build/gds/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
+	signoff extract signoff/column.toml $*
+	@test -s $@ || { echo "signoff wrote no $@"; exit 1; }
+
+coupling: $(COUPLING_CELLS:%=build/extracted/%.spice)
+	@mkdir -p build/tests
+	tclsh tests/coupling.tcl > build/tests/coupling.log 2>&1 || { cat build/tests/coupling.log; exit 1; }
+	@grep -E "^==== .* FAILED|largest|Total" build/tests/coupling.log || true
 
 signoff: layouts netlists
 	signoff run signoff/column.toml
@@ -37,7 +47,8 @@ own-tests: netlists layouts
 	tclsh tests/bench_checks.tcl
 	tclsh tests/bench_logic.tcl > build/tests/bench_logic.log 2>&1 || { cat build/tests/bench_logic.log; exit 1; }
 	@grep -E "^==== .* FAILED|Total" build/tests/bench_logic.log || true
-	@tclsh tests/summary.tcl build/tests generators tgate_tests cap_array_tests bench_checks bench_logic layout_check
+	@$(MAKE) --no-print-directory coupling
+	@tclsh tests/summary.tcl build/tests generators tgate_tests cap_array_tests bench_checks bench_logic layout_check coupling
 
 test: own-tests check-layout signoff
 

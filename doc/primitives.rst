@@ -182,6 +182,82 @@ metal 1 as four overlapping sides around the box, so the loop is closed by
 construction. The n-well ring also draws the n-well over the box and the ring.
 The ring's port is ``body``.
 
+Matched wiring
+--------------
+
+The pair and the mirrors name their matched pairs of nets, and
+``column::draw_rows`` and ``column::draw_straps`` wire the two nets of each
+pair alike. On the left the two nets of a pair take neighbouring strap places,
+and on the right they take the same places the other way round. Each net's
+tracks are therefore equally long and cross the same straps. Both straps of a
+pair span the tracks of both nets, and an unpaired net takes one place on both
+sides.
+
+In a row that holds both nets of a pair, the tracks run from the bottom as the
+first net of each pair, then the unpaired nets, then the second nets in
+reverse order. Where two or more unpaired nets lie between them, the first is
+repeated at the end, so both nets of a pair have the same neighbour. A body
+track runs at both edges of the source and drain tracks and above the gate
+tracks, so the tap strips, gate tracks and rings around a row reach both nets
+alike. Every other row starts with the second nets. A finger too narrow for
+the extra tracks keeps its tracks in the order of first use, and its straps
+stay mirrored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Matched pairs
+   * - input_pair
+     - gate_a and gate_b, drain_a and drain_b
+   * - fold_mirror
+     - out_a and out_b, mid_a and mid_b
+   * - load_mirror
+     - mid_ref and mid_out
+
+In a mirror, outputs of equal unit counts pair in turn, and so do their inner
+nets. The mirror labels its inner nets as nets without making them ports, so
+that they keep their names in extraction. An output left without a partner
+that has as many units as the reference pairs only its inner net with
+``mid_ref``. The reference's drain ``in`` is also the gate of every mirror
+device and cannot see the same wiring as an output, while both inner nets join
+a mirror drain to a cascode source of the same size.
+
+``make coupling`` extracts the three cells with ``signoff extract`` and runs
+``tests/coupling.tcl``. For each pair it compares the wiring capacitance of
+the two nets to every third net. A third net that belongs to another pair is
+compared through its partner, so drain_a to gate_b meets drain_b to gate_a. In
+load_mirror the nets ``in`` and ``out`` are left out, because inside each
+cascode the inner net's stripes flank the drain stripe, which is ``in`` for
+``mid_ref`` and ``out`` for ``mid_out``.
+
+The test fails where two compared couplings differ by more than 1.5 fF. Such a
+difference turns the swing of the third net into a differential charge in the
+channel. At the summing node, with Cf of 2 pF, 2 fF from an aggressor that
+swings 2 V already gives 2 mV, the whole crosstalk limit of 0.1%. The
+tolerance stays below that and above what the mirrors' common-centroid
+placement leaves, as the table below shows. In the cascode row the inner-net
+stripes sit at the edges of each unit, so the units at the ends of the row
+face the dummies across the island gap, and the units beside the reference
+face the reference. Wiring cannot remove that. Those differences are to the
+body and to ``mid_ref``, which do not swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Largest difference
+     - Between
+   * - input_pair
+     - 0.02 fF
+     - gate_a to drain_a and gate_b to drain_b
+   * - fold_mirror
+     - 1.36 fF
+     - mid_a and mid_b to the body
+   * - load_mirror
+     - 1.33 fF
+     - mid_ref and mid_out to the body
+
 Reference instances
 ===================
 

@@ -167,9 +167,50 @@ proc column::gate_bar_height {gate_count} {
     return [expr {[track_span $gate_count] + 0.2}]
 }
 
+# The pairs of which a row holds both nets, each with its second net first in
+# a flipped row.
+proc column::row_pairs {nets pairs flip} {
+    set found {}
+    foreach pair $pairs {
+        lassign $pair a b
+        if {$a in $nets && $b in $nets} {
+            lappend found [expr {$flip ? [list $b $a] : [list $a $b]}]
+        }
+    }
+    return $found
+}
+
+# The first nets of the pairs come first, the unpaired nets next and the
+# second nets last in reverse order, so the two nets of a pair lie at mirrored
+# places. Two or more unpaired nets begin and end with the same net, so both
+# nets of a pair have the same neighbour.
+proc column::track_order {nets pairs} {
+    set outer {}
+    set inner {}
+    foreach pair $pairs {
+        lappend outer [lindex $pair 0]
+        set inner [linsert $inner 0 [lindex $pair 1]]
+    }
+    set middle {}
+    foreach net $nets {
+        if {$net ni $outer && $net ni $inner} {
+            lappend middle $net
+        }
+    }
+    if {[llength $middle] > 1} {
+        lappend middle [lindex $middle 0]
+    }
+    return [concat $outer $middle $inner]
+}
+
 # Draws rows bottom up, centred on x = 0, and returns a dict with the tracks
-# (net -> list of {y x_left x_right}) and the extent of the drawing.
-proc column::draw_rows {rows body {taps 0}} {
+# (net -> list of {y x_left x_right}), the matched pairs and the extent of the
+# drawing. In a row that holds a pair, a body track runs at both edges of the
+# source and drain tracks and above the gate tracks, so the nets of a pair see
+# the same neighbours whatever lies above and below the row. Every other row
+# is flipped. A finger too narrow for these tracks keeps the tracks in the
+# order of first use.
+proc column::draw_rows {rows body {taps 0} {pairs {}}} {
     variable island_gap
     variable track_width
     variable track_space
@@ -180,6 +221,7 @@ proc column::draw_rows {rows body {taps 0}} {
     set y_cursor 0.0
     set first 1
     set strips {}
+    set flip 0
     foreach row $rows {
         set type [dict get $row type]
         set w [dict get $row w]
@@ -187,6 +229,25 @@ proc column::draw_rows {rows body {taps 0}} {
         set nf [dict get $row nf]
         check_device $type $w $l $nf
         lassign [row_nets $row $body] sd_nets gate_nets
+        set sd_pairs [row_pairs $sd_nets $pairs $flip]
+        set gate_pairs [row_pairs $gate_nets $pairs $flip]
+        set flip [expr {!$flip}]
+        set sd_order $sd_nets
+        if {[llength $sd_pairs]} {
+            set sd_order [track_order [lsearch -all -inline -not -exact $sd_nets $body] $sd_pairs]
+            if {$body in $sd_nets} {
+                set sd_order [list $body {*}$sd_order $body]
+            }
+        }
+        if {[track_span [llength $sd_order]] <= $w - 0.2} {
+            set sd_nets $sd_order
+        }
+        if {[llength $gate_pairs]} {
+            set gate_nets [track_order $gate_nets $gate_pairs]
+            if {$body in $sd_nets} {
+                lappend gate_nets $body
+            }
+        }
         if {[track_span [llength $sd_nets]] > $w - 0.2} {
             error "finger width $w um is too narrow for [llength $sd_nets] source and drain tracks"
         }
@@ -214,14 +275,14 @@ proc column::draw_rows {rows body {taps 0}} {
         set base [expr {$y_centre - [track_span [llength $sd_nets]] / 2.0 + $track_width / 2.0}]
         set index 0
         foreach net $sd_nets {
-            dict set sd_y $net [expr {$base + $index * ($track_width + $track_space)}]
+            dict lappend sd_y $net [expr {$base + $index * ($track_width + $track_space)}]
             incr index
         }
         set bar_bottom [expr {$y_centre + $w / 2.0 + $contact - 0.115}]
         set gate_y [dict create]
         set index 0
         foreach net $gate_nets {
-            dict set gate_y $net [expr {$bar_bottom + 0.1 + $track_width / 2.0 + $index * ($track_width + $track_space)}]
+            dict lappend gate_y $net [expr {$bar_bottom + 0.1 + $track_width / 2.0 + $index * ($track_width + $track_space)}]
             incr index
         }
         set cell [device_cell $type $w $l $nf]
@@ -236,29 +297,37 @@ proc column::draw_rows {rows body {taps 0}} {
                 for {set k 0} {$k <= $nf} {incr k} {
                     set xs [expr {$left_stripe + $k * $pitch}]
                     rect metal1 [expr {$xs - 0.115}] [expr {$y_centre + $w / 2.0 - 0.3}] [expr {$xs + 0.115}] [expr {$bar_bottom + 0.1}]
-                    via1 $xs [dict get $sd_y $body]
+                    foreach y [dict get $sd_y $body] {
+                        via1 $xs $y
+                    }
                 }
             } else {
                 set first_gate [expr {$left_stripe + $pitch / 2.0}]
                 set last_gate [expr {$right_stripe - $pitch / 2.0}]
                 rect metal1 [expr {$first_gate - $l / 2.0 + 0.02}] $bar_bottom [expr {$last_gate + $l / 2.0 - 0.02}] [expr {$bar_bottom + $bar}]
-                via1 $x [dict get $gate_y [dict get $island gate]]
+                foreach y [dict get $gate_y [dict get $island gate]] {
+                    via1 $x $y
+                }
                 for {set k 0} {$k <= $nf} {incr k} {
                     set xs [expr {$left_stripe + $k * $pitch}]
                     set net [expr {$k % 2 == 0 ? [dict get $island source] : [dict get $island drain]}]
-                    via1 $xs [dict get $sd_y $net]
+                    foreach y [dict get $sd_y $net] {
+                        via1 $xs $y
+                    }
                 }
             }
             set x [expr {$x + 2.0 * $half + $island_gap}]
         }
-        foreach net [dict keys $sd_y] {
-            dict lappend tracks $net [list [dict get $sd_y $net] [expr {-$width / 2.0}] [expr {$width / 2.0}]]
-        }
-        foreach net [dict keys $gate_y] {
-            dict lappend tracks $net [list [dict get $gate_y $net] [expr {-$width / 2.0}] [expr {$width / 2.0}]]
+        foreach places [list $sd_y $gate_y] {
+            dict for {net ys} $places {
+                foreach y $ys {
+                    dict lappend tracks $net [list $y [expr {-$width / 2.0}] [expr {$width / 2.0}]]
+                }
+            }
         }
     }
-    return [dict create tracks $tracks strips $strips x_extent $x_extent y_bottom $y_bottom y_top [expr {$y_cursor + 0.6}]]
+    return [dict create tracks $tracks pairs $pairs strips $strips x_extent $x_extent y_bottom $y_bottom \
+        y_top [expr {$y_cursor + 0.6}]]
 }
 
 # A strap covers the tracks at ys and is at least 1 um long.
@@ -275,8 +344,11 @@ proc column::strap_span {ys} {
 }
 
 # Vertical metal 3 straps on both sides join every track of a net. The body
-# net is left to the guard ring. Returns the drawing extent and, for each net,
-# the left strap's rectangle for its port label.
+# net is left to the guard ring. The two nets of a pair take neighbouring
+# places, in one order on the left and the other on the right, and both straps
+# of a pair span the tracks of both nets, so each net of a pair sees the same
+# wiring. Returns the drawing extent and, for each net, the left strap's
+# rectangle for its port label.
 proc column::draw_straps {drawn body} {
     variable strap_width
     variable strap_space
@@ -288,31 +360,52 @@ proc column::draw_straps {drawn body} {
             lappend nets $net
         }
     }
-    set inner [expr {[dict get $drawn x_extent] + 1.0}]
-    set ports [dict create]
-    set index 0
+    set partner [dict create]
     foreach net $nets {
-        set offset [expr {$inner + $strap_width / 2.0 + $index * ($strap_width + $strap_space)}]
+        dict set partner $net $net
+    }
+    foreach pair [dict get $drawn pairs] {
+        lassign $pair a b
+        if {$a in $nets && $b in $nets} {
+            dict set partner $a $b
+            dict set partner $b $a
+        }
+    }
+    set left {}
+    foreach net $nets {
+        if {$net ni $left} {
+            lappend left {*}[unique [list $net [dict get $partner $net]]]
+        }
+    }
+    set right [lmap net $left {dict get $partner $net}]
+    set inner [expr {[dict get $drawn x_extent] + 1.0}]
+    set pitch [expr {$strap_width + $strap_space}]
+    set ports [dict create]
+    foreach net $left {
+        set left_x [expr {-($inner + $strap_width / 2.0 + [lsearch -exact $left $net] * $pitch)}]
+        set right_x [expr {$inner + $strap_width / 2.0 + [lsearch -exact $right $net] * $pitch}]
         set ys {}
         foreach track [dict get $tracks $net] {
             lappend ys [lindex $track 0]
         }
-        lassign [strap_span $ys] y_low y_high
-        foreach side {-1 1} {
-            set xs [expr {$side * $offset}]
+        set span_ys $ys
+        foreach track [dict get $tracks [dict get $partner $net]] {
+            lappend span_ys [lindex $track 0]
+        }
+        lassign [strap_span $span_ys] y_low y_high
+        foreach xs [list $left_x $right_x] {
             rect metal3 [expr {$xs - $strap_width / 2.0}] $y_low [expr {$xs + $strap_width / 2.0}] $y_high
-            foreach track [dict get $tracks $net] {
-                via2 $xs [lindex $track 0]
+            foreach y $ys {
+                via2 $xs $y
             }
         }
-        foreach track [dict get $tracks $net] {
-            rect metal2 [expr {-$offset - $strap_width / 2.0}] [expr {[lindex $track 0] - $track_width / 2.0}] \
-                [expr {$offset + $strap_width / 2.0}] [expr {[lindex $track 0] + $track_width / 2.0}]
+        foreach y $ys {
+            rect metal2 [expr {$left_x - $strap_width / 2.0}] [expr {$y - $track_width / 2.0}] \
+                [expr {$right_x + $strap_width / 2.0}] [expr {$y + $track_width / 2.0}]
         }
-        dict set ports $net [list [expr {-$offset - $strap_width / 2.0}] $y_low [expr {-$offset + $strap_width / 2.0}] $y_high]
-        incr index
+        dict set ports $net [list [expr {$left_x - $strap_width / 2.0}] $y_low [expr {$left_x + $strap_width / 2.0}] $y_high]
     }
-    set outer [expr {$inner + $index * ($strap_width + $strap_space)}]
+    set outer [expr {$inner + [llength $left] * $pitch}]
     set body_tracks {}
     if {[dict exists $tracks $body]} {
         set body_tracks [dict get $tracks $body]

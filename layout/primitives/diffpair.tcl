@@ -31,7 +31,7 @@ proc column::diffpair {name parameters} {
         lappend layout_rows [dict create type $type w $w l $l nf $segment islands $islands]
     }
     column::new_cell $name
-    set drawn [column::draw_rows $layout_rows $body 1]
+    set drawn [column::draw_rows $layout_rows $body 1 [list [list $gate_a $gate_b] [list $drain_a $drain_b]]]
     set straps [column::draw_straps $drawn $body]
     set index 1
     foreach net [list $gate_a $gate_b $drain_a $drain_b $source] {

@@ -40,6 +40,24 @@ proc column::mirror {name parameters} {
             lappend middles mid_$net
         }
     }
+    # Outputs of equal units pair in turn, and so do their inner nets. An
+    # output left over with as many units as the reference pairs only its inner
+    # net with the reference's, because the reference's drain is also the gate.
+    set pairs {}
+    set waiting [dict create]
+    for {set k 1} {$k < [llength $names]} {incr k} {
+        set units [lindex $ratio $k]
+        if {[dict exists $waiting $units]} {
+            set j [dict get $waiting $units]
+            lappend pairs [list [lindex $names $j] [lindex $names $k]] [list [lindex $middles $j] [lindex $middles $k]]
+            dict unset waiting $units
+        } else {
+            dict set waiting $units $k
+        }
+    }
+    if {[dict exists $waiting [lindex $ratio 0]]} {
+        lappend pairs [list [lindex $middles 0] [lindex $middles [dict get $waiting [lindex $ratio 0]]]]
+    }
     set order [column::centroid_order $ratio]
     set dummy [dict create dummy 1]
     set mirror_islands [list $dummy]
@@ -54,8 +72,14 @@ proc column::mirror {name parameters} {
         [dict create type $type w $w l $l nf $nf islands $mirror_islands] \
         [dict create type $type w $w l $cascode_l nf $nf islands $cascode_islands]]
     column::new_cell $name
-    set drawn [column::draw_rows $layout_rows $body]
+    set drawn [column::draw_rows $layout_rows $body 0 $pairs]
     set straps [column::draw_straps $drawn $body]
+    # inner nets keep their names in extraction
+    foreach net $middles {
+        lassign [dict get $straps ports $net] x1 y1 x2 y2
+        box values [column::snap $x1]um [column::snap $y1]um [column::snap $x2]um [column::snap $y2]um
+        label $net c metal3
+    }
     set index 1
     foreach net [list $in {*}$outputs $cascode $source] {
         column::label_port $net $index metal3 {*}[dict get $straps ports $net]
