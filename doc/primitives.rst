@@ -59,9 +59,14 @@ Cascode current mirror
 ``column::mirror NAME PARAMETERS`` draws a low-voltage cascode mirror. The
 mirror devices share the gate net ``in``, which is the drain of the reference
 cascode, and the cascode devices take their gate from the port ``cascode``.
-The mirror devices fill one row and the cascodes a second row above it. Both
-rows hold the same palindrome of units, so every device has its centroid at the
-middle of the row, and both rows end in dummies.
+The units of all devices form one palindrome. The mirror devices fill
+``rows`` rows and the cascodes ``cascode_rows`` rows above them, and each block
+cuts the palindrome into consecutive pieces whose sizes read the same from both
+ends. Each row then holds its partner from the other end of the block in
+reverse, so every device has its centroid at the middle of each block. With a
+single row the piece is the whole palindrome. Every row ends in dummies, and a
+tap strip of the well's type runs between rows to the guard ring, so that long
+fingers stay within 15 um of a tap.
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +82,9 @@ middle of the row, and both rows end in dummies.
    * - ratio
      - units of the reference and of each output, such as ``{1 8 8}``; at most
        one count may be odd, and that unit sits in the middle
+   * - rows, cascode_rows
+     - number of mirror rows and of cascode rows, 1 unless given; an odd total
+       of units needs an odd number of rows, and no row may be empty
    * - outputs
      - output port names, one for each output
    * - in, cascode, source, body
@@ -200,13 +208,15 @@ the top cell. A change of size in a schematic therefore moves both views.
      - pair in four rows, n-well ring
      - two pfet_g5v0d10v5 of 32 fingers of 10 um by 1 um
    * - fold_mirror
-     - mirror 1:8:8, p-tap ring
-     - nfet_g5v0d10v5 units of two 8 um fingers, 2 um mirror and 1 um
-       cascode lengths
+     - mirror 2:16:16 of one-finger units in five rows and a cascode row,
+       p-tap ring
+     - nfet_g5v0d10v5 fingers of 24 um, 11.5 um mirror and 2 um cascode
+       lengths
    * - load_mirror
-     - mirror 1:1 of two units each side, n-well ring
-     - pfet_g5v0d10v5 units of two 8 um fingers, 2 um mirror and 1 um
-       cascode lengths
+     - mirror 6:6 of one-finger units in three rows and a cascode row, n-well
+       ring
+     - pfet_g5v0d10v5 fingers of 24 um, 19.5 um mirror and 1 um cascode
+       lengths
    * - nwell_ring_ref
      - one pfet_g5v0d10v5 in an n-well ring
      - two 2 um fingers of 1 um
@@ -229,8 +239,9 @@ the top cell. A change of size in a schematic therefore moves both views.
      - the same transmission gate without dummies
      - as hold_switch
 
-The sizes of the pair and mirrors are the integrator's planned ones, from a
-60 uA tail and 5 uA mirror units. The sizing study will set the final sizes.
+The size of the pair is the integrator's planned one, from a 60 uA tail. The
+mirrors carry the integrator's planned currents and are sized for the ratio
+rows under Characterisation. The sizing study will set the final sizes.
 
 Each bit of feedback_bank has four switches. Two join its top plate to ``sum``
 and its bottom plate to ``out`` when the bit is used, and two tie both plates
@@ -304,13 +315,23 @@ bank and switch rows at both supplies unless the table says otherwise.
    * - fold_mirror_ratio
      - ``benches/mirror_ratio.sp``
      - largest error of either fold_mirror output against eight times its
-       reference, over 0.5 V to 2.5 V of output at every corner
+       reference, over 0.35 V to 2.5 V of output at every corner
      - 1%
+   * - fold_mirror_ratio_mc
+     - ``benches/mirror_ratio.sp``
+     - error of larger magnitude of either fold_mirror output over the same
+       range, with its sign, mean plus and minus 3σ of 40 samples at tt
+     - ±1%
    * - load_mirror_ratio
      - ``benches/mirror_ratio.sp``
      - largest error of the load_mirror output against its reference, over
-       the same range and corners
+       0.5 V to 2.5 V below VDD at every corner
      - 1%
+   * - load_mirror_ratio_mc
+     - ``benches/mirror_ratio.sp``
+     - error of larger magnitude of the load_mirror output over the same
+       range, with its sign, mean plus and minus 3σ of 40 samples at tt
+     - ±1%
    * - injection_step
      - ``benches/injection_bank.sp``
      - largest charge step of injection_bank between adjacent codes
@@ -350,8 +371,16 @@ bank and switch rows at both supplies unless the table says otherwise.
 The pair bench biases input_pair as in the integrator, with a 60 uA tail, both
 gates at VREF of 0.5 V and both drains held at 0.4 V, and finds the
 differential input at which the drain currents are equal. The mirror bench
-feeds each reference from a current source at 5 uA a unit, takes each cascode
-bias from a diode-connected kit device in the bench, and sweeps the outputs.
+feeds the reference of fold_mirror with 5 uA and that of load_mirror with
+10 uA, and takes each cascode bias from a diode-connected kit device in the
+bench fed with 5 uA. It sweeps both fold_mirror outputs together from 0.35 V,
+the lowest level that the OTA may give its folding nodes, and the load_mirror
+output from 0.5 V below VDD, both up to 2.5 V. At the low end of each sweep the
+bias devices hold the drains of the fold_mirror devices at 0.19 V to 0.24 V and
+those of the load_mirror devices 0.36 V to 0.44 V below VDD over the corners.
+For the mismatch rows the bench also gives the error of larger magnitude over
+the sweep, and for fold_mirror over both outputs, with its sign, since the
+spread about the mean needs one.
 
 The injection bench holds the top plate of injection_bank at VREF through an
 ammeter, as the integrator holds its summing node, and lets each bit's bottom
@@ -400,7 +429,10 @@ error of the sink appears four times larger in the branch. A 1% limit keeps
 the branch within 4% of its plan, which holds the output stage's slew and the
 cascode's gm close to the values that the OTA budget of 120 uA was sized with.
 The load mirror carries the branch current itself, so the same 1% keeps the
-two halves of the OTA's output stage within 0.1 uA of each other.
+two halves of the OTA's output stage within 0.1 uA of each other. The
+mismatch rows hold each mirror to the same 1% budget, judged at three sigma
+about the mean of 40 samples, because every OTA on the chip draws its own
+mismatch.
 
 The injection bank returns the charge that a dark row draws from the summing
 node. The trim quantization budget allows ±2.5 mV at Cf = 2 pF, which is half
@@ -438,8 +470,10 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/column.toml`` on the
-extracted layouts at commit 24530c6. The pair and mirror figures are the same
-as at commit 2d19b30, where those cells were last changed.
+extracted layouts at commit 24530c6. The pair figures are the same as at
+commit 2d19b30, where that cell was last changed. The mirror figures come from
+``signoff sim signoff/column.toml mirror --samples 40`` on the extracted
+layouts at the working tree of this change.
 
 .. list-table::
    :header-rows: 1
@@ -451,11 +485,17 @@ as at commit 2d19b30, where those cells were last changed.
      - −2.69 mV and +2.69 mV
      - tt, 40 samples
    * - fold_mirror_ratio
-     - 0.084%
-     - ff_cold
+     - 0.254%
+     - ss_hot
+   * - fold_mirror_ratio_mc
+     - −1.44% and +1.61%, not met
+     - tt, 40 samples
    * - load_mirror_ratio
-     - 0.370%
-     - ss_cold
+     - 0.092%
+     - ss_hot
+   * - load_mirror_ratio_mc
+     - −0.65% and +0.69%
+     - tt, 40 samples
    * - injection_step
      - 9.19 fC
      - ss_hot
@@ -480,6 +520,15 @@ as at commit 2d19b30, where those cells were last changed.
    * - hold_switch_mismatch
      - +0.041 mV and −0.038 mV
      - tt, 40 samples
+
+The spread of fold_mirror comes mostly from its reference, which carries 5 uA
+against 40 uA in each output. The 0.35 V floor keeps the mirror devices near
+moderate inversion, where the error at a given length falls only slowly with
+width, and the kit models no nfet_g5v0d10v5 longer than 20 um. In schematic
+runs of the same bench, fold_mirror_ratio_mc gave −1.05% and +0.91% with four
+reference fingers of 24 um by 20 um, in a cell 673 um tall, and was met at
+−0.82% and +0.77% only with eight, in a cell 1343 um tall. The fold_mirror
+drawn here is 164 um tall and load_mirror 111 um, both within 140 um of width.
 
 The supply does not change the bank figures, and the hold switch's pedestal
 changes by a few tenths of a millivolt between 3.0 V and 3.3 V. At tt and

@@ -45,8 +45,8 @@ N 700 -100 700 -50 {}
 N 580 -100 700 -100 {}
 N 700 -50 720 -50 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 1 {name=MREF[1:0]
-W=8
-L=2
+W=24
+L=11.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -59,8 +59,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -100 0 1 {name=MCREF[1:0]
-W=8
-L=1
+W=24
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -73,8 +73,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 0 0 0 {name=MA[15:0]
-W=8
-L=2
+W=24
+L=11.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -87,21 +87,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 -100 0 0 {name=MCA[15:0]
-W=8
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 0 0 0 {name=MB[15:0]
-W=8
+W=24
 L=2
 nf=1
 mult=1
@@ -114,9 +100,23 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 0 0 0 {name=MB[15:0]
+W=24
+L=11.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -100 0 0 {name=MCB[15:0]
-W=8
-L=1
+W=24
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

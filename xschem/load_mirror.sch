@@ -32,9 +32,9 @@ N 380 0 380 50 {}
 N 380 50 380 100 {}
 N 260 100 380 100 {}
 N 380 50 400 50 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 1 {name=MREF[3:0]
-W=8
-L=2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 1 {name=MREF[5:0]
+W=24
+L=19.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -46,8 +46,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 100 0 1 {name=MCREF[3:0]
-W=8
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 100 0 1 {name=MCREF[5:0]
+W=24
 L=1
 nf=1
 mult=1
@@ -60,9 +60,9 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 0 0 0 {name=MOUT[3:0]
-W=8
-L=2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 0 0 0 {name=MOUT[5:0]
+W=24
+L=19.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -74,8 +74,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 100 0 0 {name=MCOUT[3:0]
-W=8
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 100 0 0 {name=MCOUT[5:0]
+W=24
 L=1
 nf=1
 mult=1

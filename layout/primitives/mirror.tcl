@@ -1,9 +1,46 @@
+# The palindrome of units cut into consecutive pieces whose sizes read the
+# same from both ends, so piece k is piece count-1-k reversed and the rows
+# are point-symmetric about the middle of the block.
+proc column::split_rows {order count} {
+    set total [llength $order]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "row count '$count' is not a positive integer"
+    }
+    if {$count > $total} {
+        error "$total units cannot fill $count rows"
+    }
+    set base [expr {$total / $count}]
+    set extra [expr {$total % $count}]
+    if {$extra % 2 && $count % 2 == 0} {
+        error "$total units cannot be split symmetrically over $count rows"
+    }
+    set sizes [lrepeat $count $base]
+    for {set k 0} {$k < $extra / 2} {incr k} {
+        lset sizes $k [expr {[lindex $sizes $k] + 1}]
+        set mirror_index [expr {$count - 1 - $k}]
+        lset sizes $mirror_index [expr {[lindex $sizes $mirror_index] + 1}]
+    }
+    if {$extra % 2} {
+        set middle [expr {$count / 2}]
+        lset sizes $middle [expr {[lindex $sizes $middle] + 1}]
+    }
+    set pieces {}
+    set start 0
+    foreach size $sizes {
+        lappend pieces [lrange $order $start [expr {$start + $size - 1}]]
+        incr start $size
+    }
+    return $pieces
+}
+
 # Low-voltage cascode mirror. ratio lists the units of the reference and of
-# each output. The mirror row and the cascode row hold the same palindrome of
-# units, so every device shares the row's centroid, with a dummy at each end.
+# each output. The units form one palindrome, which the mirror rows and the
+# cascode rows each cut into point-symmetric pieces, so every device shares
+# the centroid of each block. Each row ends in a dummy at both sides, and a
+# tap strip runs between rows.
 proc column::mirror {name parameters} {
     set defaults {type n w 1 l 1 cascode_l 1 nf 2 ratio {1 1} outputs {out} \
-        in in cascode cascode source source body body}
+        rows 1 cascode_rows 1 in in cascode cascode source source body body}
     set request [dict merge $defaults $parameters]
     foreach key [dict keys $parameters] {
         if {![dict exists $defaults $key]} {
@@ -42,19 +79,25 @@ proc column::mirror {name parameters} {
     }
     set order [column::centroid_order $ratio]
     set dummy [dict create dummy 1]
-    set mirror_islands [list $dummy]
-    set cascode_islands [list $dummy]
-    foreach device $order {
-        lappend mirror_islands [dict create gate $in source $source drain [lindex $middles $device]]
-        lappend cascode_islands [dict create gate $cascode source [lindex $middles $device] drain [lindex $names $device]]
+    set layout_rows {}
+    foreach piece [column::split_rows $order $rows] {
+        set islands [list $dummy]
+        foreach device $piece {
+            lappend islands [dict create gate $in source $source drain [lindex $middles $device]]
+        }
+        lappend islands $dummy
+        lappend layout_rows [dict create type $type w $w l $l nf $nf islands $islands]
     }
-    lappend mirror_islands $dummy
-    lappend cascode_islands $dummy
-    set layout_rows [list \
-        [dict create type $type w $w l $l nf $nf islands $mirror_islands] \
-        [dict create type $type w $w l $cascode_l nf $nf islands $cascode_islands]]
+    foreach piece [column::split_rows $order $cascode_rows] {
+        set islands [list $dummy]
+        foreach device $piece {
+            lappend islands [dict create gate $cascode source [lindex $middles $device] drain [lindex $names $device]]
+        }
+        lappend islands $dummy
+        lappend layout_rows [dict create type $type w $w l $cascode_l nf $nf islands $islands]
+    }
     column::new_cell $name
-    set drawn [column::draw_rows $layout_rows $body]
+    set drawn [column::draw_rows $layout_rows $body 1]
     set straps [column::draw_straps $drawn $body]
     set index 1
     foreach net [list $in {*}$outputs $cascode $source] {

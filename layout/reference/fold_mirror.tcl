@@ -1,5 +1,5 @@
 set devices [column::read_netlist build/xschem/fold_mirror.spice]
-set unit_fingers 2
+set unit_fingers 1
 column::check_mirror_devices $devices {{MREF MCREF} {MA MCA} {MB MCB}}
 set ratio {}
 foreach name {MREF MA MB} {
@@ -8,5 +8,5 @@ foreach name {MREF MA MB} {
 set reference [dict get $devices MREF]
 set core [column::mirror fold_mirror_core [dict create type n \
     w [column::finger_width $reference] l [dict get $reference l] \
-    cascode_l [dict get $devices MCREF l] nf $unit_fingers ratio $ratio outputs {out_a out_b}]]
+    cascode_l [dict get $devices MCREF l] nf $unit_fingers ratio $ratio rows 5 outputs {out_a out_b}]]
 column::reference_cell fold_mirror $core ptap {in out_a out_b cascode source}

@@ -1,5 +1,5 @@
 set devices [column::read_netlist build/xschem/load_mirror.spice]
-set unit_fingers 2
+set unit_fingers 1
 column::check_mirror_devices $devices {{MREF MCREF} {MOUT MCOUT}}
 set ratio {}
 foreach name {MREF MOUT} {
@@ -8,5 +8,5 @@ foreach name {MREF MOUT} {
 set reference [dict get $devices MREF]
 set core [column::mirror load_mirror_core [dict create type p \
     w [column::finger_width $reference] l [dict get $reference l] \
-    cascode_l [dict get $devices MCREF l] nf $unit_fingers ratio $ratio outputs {out}]]
+    cascode_l [dict get $devices MCREF l] nf $unit_fingers ratio $ratio rows 3 outputs {out}]]
 column::reference_cell load_mirror $core nwell {in out cascode source}
