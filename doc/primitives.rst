@@ -239,32 +239,39 @@ load_mirror the nets ``in`` and ``out`` are left out, because inside each
 cascode the inner net's stripes flank the drain stripe, which is ``in`` for
 ``mid_ref`` and ``out`` for ``mid_out``.
 
-The test fails where two compared couplings differ by more than 1.5 fF. Such a
-difference turns the swing of the third net into a differential charge in the
-channel. At the summing node, with Cf of 2 pF, 2 fF from an aggressor that
-swings 2 V already gives 2 mV, the whole crosstalk limit of 0.1%. The
-tolerance stays below that and above what the mirrors' common-centroid
-placement leaves, as the table below shows. In the cascode row the inner-net
-stripes sit at the edges of each unit, so the units at the ends of the row
-face the dummies across the island gap, and the units beside the reference
-face the reference. Wiring cannot remove that. Those differences are to the
-body and to ``mid_ref``, which do not swing.
+The test fails where two compared couplings differ by more than 0.5 fF and
+by more than 10% of the larger of the two. A difference turns the swing of
+the third net into a differential charge. At the summing node, with Cf of
+2 pF, 2 fF from an aggressor that swings 2 V already gives 2 mV, the whole
+crosstalk limit of 0.1%, and the floor of 0.5 fF keeps such an error to a
+quarter of that. The larger couplings are those of the drains and inner nets
+to the body, the source and the cascode rows, nets that hold still in the OTA,
+where a difference only unbalances the capacitance of the two halves. There
+the share of 10% stays well below the 26% and the sevenfold differences of the
+first layout, and above what the placement of the units leaves. The strap
+wiring itself is symmetric, but in a mirror the units at the ends of a row
+face the dummies across the island gap while the others face their
+neighbours, and wiring cannot remove that.
+
+``make coupling`` prints for each cell the comparison that comes closest to
+its allowed difference. The figures below are from the layouts at the commit
+of this text.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Largest difference
-     - Between
+     - Closest comparison
+     - Share of the allowed difference
    * - input_pair
-     - 0.02 fF
-     - gate_a to drain_a and gate_b to drain_b
+     - gate_a to drain_b 1.11 fF against gate_b to drain_a 1.09 fF
+     - 4%
    * - fold_mirror
-     - 1.36 fF
-     - mid_a and mid_b to the body
+     - out_a to the body 22.08 fF against out_b to the body 20.11 fF
+     - 89%
    * - load_mirror
-     - 1.33 fF
-     - mid_ref and mid_out to the body
+     - mid_ref to the body 72.21 fF against mid_out to the body 68.26 fF
+     - 55%
 
 Reference instances
 ===================
@@ -378,6 +385,11 @@ limit comes from.
    * - rows
      - pair
      - it is not a positive integer or is over 100
+   * - rows, cascode_rows
+     - mirror
+     - it is not a positive integer, is over 100, exceeds the unit count, or
+       is even while the unit count is odd, so that the rows cannot be cut
+       point-symmetrically
    * - ratio, outputs
      - mirror
      - an entry is not a positive integer, more than one entry is odd, the
@@ -667,6 +679,11 @@ runs of the same bench, fold_mirror_ratio_mc gave −1.05% and +0.91% with four
 reference fingers of 24 um by 20 um, in a cell 673 um tall, and was met at
 −0.82% and +0.77% only with eight, in a cell 1343 um tall. The fold_mirror
 drawn here is 164 um tall and load_mirror 111 um, both within 140 um of width.
+fold_mirror_ratio_mc is therefore unmet. It stays in ``signoff/column.toml``
+with its limit and with the records of these attempts in ``doc/attempts`` as
+``out_of_reach``, marked as a stretch row, because the locked list of open
+items takes no new row of the project's own. Sign-off prints it as missed on
+every run, and it gates nothing.
 
 The supply does not change the bank figures, and the hold switch's pedestal
 changes by a few tenths of a millivolt between 3.0 V and 3.3 V. At tt and

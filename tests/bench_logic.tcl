@@ -205,4 +205,55 @@ test hold-missing-cell {a bench without the bare switch prints no figure} -match
     pick [run_deck hold_switch [hold_stand_in hold_switch 2k "V(in)"]] $hold_figures
 } -result {missing missing missing}
 
+# Mirrors with fixed errors in percent. The fold output b gains low_b below
+# 0.4 V and the load output gains near_vdd within 0.45 V of VDD, so each
+# sweep's ends can be told apart. The bias devices become plain resistors.
+proc mirror_stand_in {error_a error_b low_b error_load near_vdd {load 1}} {
+    set lines [list \
+        ".subckt sky130_fd_pr__nfet_g5v0d10v5 d g s b W=1 L=1 nf=1" "Rbias d s 100k" ".ends" \
+        ".subckt sky130_fd_pr__pfet_g5v0d10v5 d g s b W=1 L=1 nf=1" "Rbias d s 100k" ".ends" \
+        ".subckt fold_mirror in out_a out_b cascode source body" \
+        "Vsense in source 1" \
+        "Ba out_a source I=8 * i(Vsense) * (1 + ($error_a) / 100)" \
+        "Bb out_b source I=8 * i(Vsense) * (1 + ($error_b) / 100 + (V(out_b, source) < 0.4 ? ($low_b) / 100 : 0))" \
+        ".ends"]
+    if {$load} {
+        lappend lines ".subckt load_mirror in out cascode source body" \
+            "Vsense source in 1" \
+            "Bl source out I=i(Vsense) * (1 + ($error_load) / 100 + (V(source, out) < 0.45 ? ($near_vdd) / 100 : 0))" \
+            ".ends"
+    }
+    return [join $lines \n]
+}
+
+set mirror_figures {fold_error_pct fold_signed_pct load_error_pct load_signed_pct fold_mid_pct load_mid_pct}
+
+test mirror-a-worse {output a the worse, low} -match near -body {
+    pick [run_deck mirror_ratio [mirror_stand_in -0.7 0.3 0 0.3 0]] $mirror_figures
+} -result {0.700 -0.700 0.300 0.300 -0.700 0.300}
+
+test mirror-b-worse {output b the worse, low} -match near -body {
+    pick [run_deck mirror_ratio [mirror_stand_in 0.3 -0.7 0 -0.3 0]] {fold_error_pct fold_signed_pct load_signed_pct}
+} -result {0.700 -0.700 -0.300}
+
+test mirror-high {output a the worse, high} -match near -body {
+    pick [run_deck mirror_ratio [mirror_stand_in 0.7 -0.3 0 0 0]] {fold_error_pct fold_signed_pct}
+} -result {0.700 0.700}
+
+test mirror-fold-low-end {an error only below 0.4 V counts for the fold mirror} -match near -body {
+    pick [run_deck mirror_ratio [mirror_stand_in 0 0.3 1.2 0 0]] {fold_error_pct fold_signed_pct fold_mid_pct}
+} -result {1.500 1.500 0.300}
+
+test mirror-load-low-end {an error only within 0.5 V of VDD does not count for the load mirror} -match near -body {
+    pick [run_deck mirror_ratio [mirror_stand_in 0 0 0 0.3 2]] {load_error_pct load_signed_pct}
+} -result {0.300 0.300}
+
+test mirror-past-limit {a fold error just past 1%} -match near -body {
+    pick [run_deck mirror_ratio [mirror_stand_in 1.01 0 0 0 0]] fold_error_pct
+} -result {1.010}
+
+test mirror-missing-cell {a bench without the load mirror prints no figure} -match near -body {
+    pick [run_deck mirror_ratio [mirror_stand_in 0 0 0 0 0 0]] $mirror_figures
+} -result {missing missing missing missing missing missing}
+
 finish bench_logic

@@ -322,5 +322,45 @@ test kit-bins-missing {a model that the kit does not have} {
     refusal {model_bins sky130_fd_pr__nfet_nokit}
 } "$env(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_fet.spice has no subcircuit sky130_fd_pr__nfet_nokit"
 
+test mirror-rows-even {an odd unit count has no point-symmetric split over an even row count} {
+    refusal {column::mirror mirror_rows_even {type n w 4 l 1 nf 1 ratio {1 2 2} outputs {out_a out_b} rows 2}}
+} {5 units cannot be split symmetrically over 2 rows}
+
+test mirror-rows-many {one row more than there are units} {
+    refusal {column::mirror mirror_rows_many {type n w 4 l 1 nf 1 ratio {1 2} rows 4}}
+} {3 units cannot fill 4 rows}
+
+test mirror-rows-count {a row count that is not an integer} {
+    refusal {column::mirror mirror_rows_count {type n w 4 l 1 nf 1 ratio {1 2} cascode_rows 1.5}}
+} {row count '1.5' is not a positive integer}
+
+test split-rows-all {as many rows as units gives one unit a row} {
+    column::split_rows {0 1 0} 3
+} {0 1 0}
+
+test split-rows-extra {the units left over go to the outer rows, and each piece is its partner reversed} {
+    column::split_rows [column::centroid_order {4 4}] 3
+} {{0 1 0} {1 1} {0 1 0}}
+
+test split-rows-sizes {34 units over five rows} {
+    lmap piece [column::split_rows [column::centroid_order {2 16 16}] 5] {llength $piece}
+} {7 7 6 7 7}
+
+test split-rows-point-symmetric {every piece of a palindrome equals its partner reversed} {
+    set pieces [column::split_rows [column::centroid_order {2 16 16}] 5]
+    set broken {}
+    for {set k 0} {$k < 5} {incr k} {
+        if {[lindex $pieces $k] ne [lreverse [lindex $pieces [expr {4 - $k}]]]} {
+            lappend broken $k
+        }
+    }
+    set broken
+} {}
+
+test mirror-rows-draws {a mirror in three rows with a cascode row draws and labels its ports} {
+    set drawn [column::mirror mirror_rows_valid {type n w 6 l 1 nf 1 ratio {1 4 4} rows 3 outputs {out_a out_b}}]
+    lsort [dict keys [dict get $drawn ports]]
+} {cascode in mid_a mid_b mid_ref out_a out_b source}
+
 finish generators
 quit -noprompt

@@ -1,5 +1,5 @@
-* a couples 1.51 fF more to x than b
+* a couples 0.51 fF more to x than b, just past the 0.5 fF floor
 .subckt past_a a b x
-Cw0 a x 2.0e-15
+Cw0 a x 1.0e-15
 Cw1 b x 0.49e-15
 .ends

@@ -1,5 +1,5 @@
-* b couples 1.51 fF more to x than a
+* b couples 0.51 fF more to x than a, just past the 0.5 fF floor
 .subckt past_b a b x
 Cw0 a x 0.49e-15
-Cw1 b x 2.0e-15
+Cw1 b x 1.0e-15
 .ends

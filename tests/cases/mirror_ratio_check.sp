@@ -9,14 +9,14 @@ Vsupply vdd 0 3.0
 
 Ifold_reference vdd fold_in 5u
 Ifold_bias vdd fold_cascode 5u
-Xfold_bias fold_cascode fold_cascode 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=3 nf=1
+Xfold_bias fold_cascode fold_cascode 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 nf=1
 Xfold fold_in fold_a fold_b fold_cascode 0 0 fold_mirror
 Vfold_a fold_a 0 1.5
 Vfold_b fold_b 0 1.5
 
 Iload_reference load_in 0 10u
 Iload_bias load_cascode 0 5u
-Xload_bias load_cascode load_cascode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=6 L=3 nf=1
+Xload_bias load_cascode load_cascode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 nf=1
 Xload load_in load_out load_cascode vdd vdd load_mirror
 Vload vdd load_out 1.5
 

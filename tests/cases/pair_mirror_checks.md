@@ -28,8 +28,8 @@ mirror_ratio_check.sp builds the bench's circuit with the same bias branches at 
 
 | Output | Current | Error from the operating point | Bench figure |
 | --- | --- | --- | --- |
-| fold_mirror out_a and out_b, each | 40.01478 µA | +0.03694% | fold_mid_pct 0.03694 |
-| load_mirror out | 10.00723 µA | +0.07233% | load_mid_pct 0.07233 |
+| fold_mirror out_a and out_b, each | 40.00751 µA | +0.01879% | fold_mid_pct 0.01879 |
+| load_mirror out | 10.00043 µA | +0.00429% | load_mid_pct 0.00429 |
 
 ## Deliberate test bugs
 
