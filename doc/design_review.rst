@@ -3,8 +3,8 @@ Design review table
 ===================
 
 This document holds the findings of *Design review of the channel plan*, with
-the fixes that *Column readout channel and layout primitives* now carries, and
-four later cases from a further reading of that plan. Every row names the
+the fixes that *Column readout channel and layout primitives* now carries,
+including the review's later findings 13 to 24. Every row names the
 bench, spec row, run or check that covers it, marked "planned" where that part
 is not built yet, and the row of ``signoff/pending`` that keeps it open. Only
 the layout primitives (differential pair, cascode mirror, capacitor array,
@@ -175,72 +175,191 @@ The fix column ends with the sections of the plan that carry the fix.
        sizing study (``unbuilt:study:sizing``) has to show whether the target
        holds for this device at 85 °C.
 
-Later cases
-===========
+Later findings
+==============
 
-The four cases below come from a later reading of the plan. Each concerns a
-part that is not built, so the status gives the rule that the part must follow
-once it is built.
+Findings 13 to 24 came after the first review. Findings 13 to 16 come from a
+second reading of the plan, 17 to 21 from single-device sweeps and from runs
+on the extracted first cells with mismatch, and 22 to 24 from arithmetic and a
+behavioural model of the integrator. The plan carries each fix, and no limit
+or corner was eased. Where a part is not built, the covering test is marked
+planned and the fix is the rule that the part must follow.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 32 24
+   :widths: 4 30 8 30 28
 
-   * - Case
+   * - No.
      - Failing case
-     - Status
+     - Severity
+     - Fix in the design
      - Covering test
-   * - 1
-     - No bench reads a bright channel through the precharge buffer and mux.
-       Linearity is measured at the hold capacitors and settling at the
-       integrator, while the row and crosstalk benches read only dark
-       outputs near VREF. A buffer that clips at 2.0 V at the low supply
-       leaves the line at 2.33 V after MUX for a held level of 2.5 V, which
-       is 167 mV low, and every row still passes.
-     - Not built yet. The precharge buffer and mux are judged for linearity
-       at the bus lines after PC and MUX, for all 11 charges, with the AFT
-       line starting from the opposite end of the range to its held level,
-       against the unchanged limit of 0.1%.
-     - Linearity bench read at the bus lines (planned). Open under
-       ``column:spec:linearity`` and ``unbuilt:cell:precharge``.
-   * - 2
-     - The trim search cancels the bus-memory error that the row bench is
-       meant to expose, because the code is searched with the bus at full
-       scale and the residual is reported in that same state. A buffer that
-       ends 90 mV high after falling from the top of the range puts 30 mV on
-       the output after MUX. The search moves the code by six steps and
-       reports about 0 mV, while a dark channel read after another dark one
-       comes out at -30 mV.
-     - Not built yet. The row bench picks the code with the bus starting at
-       the dark level and holds it, then measures with the bus starting dark
-       and starting at full scale, and reports the residual of larger
-       magnitude.
-     - Row bench, spec row offset (planned). Open under
-       ``column:spec:offset``.
-   * - 3
-     - Trimming each mismatch sample hides the offset spread of channels
-       that share one code. The channel has no code latch, so all channels
-       on the port share one code bus. The offset budget counts mismatch as
-       untrimmed, yet the row bench trims each of the 40 samples. Channels
-       at +30 mV and -30 mV would each trim to within 2.5 mV, while one
-       shared code leaves them 60 mV apart.
-     - Not built yet. The channel states that all channels share one
-       injection code. The row bench searches that code once for each corner
-       and supply on the netlist without mismatch and holds it for every
-       mismatch sample.
+   * - 13
+     - No bench read a bright channel through the precharge buffer and mux.
+       A buffer that clips at 2.0 V at VDD 3.0 V leaves its line at 2.0 V,
+       and MUX with 4 pF of hold capacitance ends it at 2.33 V for a held
+       level of 2.5 V, 8% of full scale low, while every row passed.
+     - Serious
+     - Linearity is measured on the bus lines after PC and MUX for all 11
+       charges, each line starting at the opposite end of the range to its
+       held level, against the unchanged limit of 0.1% (*Verification*).
+     - Linearity bench read at the bus lines at every corner (planned).
+       Open under ``column:spec:linearity`` and ``unbuilt:cell:precharge``.
+   * - 14
+     - The row bench searched the injection code with the bus at full scale
+       and reported the residual in the same state, so a buffer memory error
+       of 90 mV, 30 mV after MUX, was trimmed away, and a dark channel read
+       after another dark one would show -30 mV.
+     - Serious
+     - The code is searched with the bus starting at the dark level and then
+       held, and the residual of larger magnitude with the bus starting dark
+       and starting at full scale is reported (*Verification*).
+     - Row bench, spec rows offset and offset_mc (planned). Open under
+       ``column:spec:offset`` and ``column:spec:offset_mc``.
+   * - 15
+     - One code serves every channel of a chip, because the channel has no
+       code latch, but the row bench searched a code for each mismatch
+       sample. Channels at +30 mV and -30 mV each trimmed to about ±2.5 mV,
+       while one shared code leaves them 60 mV apart.
+     - Serious
+     - The code is searched once for each corner and supply on the netlist
+       without mismatch and held for all mismatch samples (*Integrator*).
      - Row bench over the mismatch samples, spec row offset_mc (planned).
        Open under ``column:spec:offset_mc``.
-   * - 4
-     - The comparator is judged only at mid range, where its complementary
-       input pairs average their offsets. With 6 mV (3σ) in each pair the
-       mid-range offset is 4.2 mV, but near VREF only the PMOS pair conducts
-       and the offset is the full value of one pair. A comparator with a
-       dead PMOS pair can also pass at mid range.
-     - Not built yet. In every sample the comparator bench runs its slow
-       ramp around 0.5 V, 1.5 V and 2.5 V, reports the offset of largest
-       magnitude with its sign, and fails if any level gives no trip.
+   * - 16
+     - The comparator was judged only at mid range, where its complementary
+       input pairs average their offsets. With 6 mV at 3σ in each pair the
+       mid-range offset is 4.2 mV, near VREF only the PMOS pair conducts, and
+       a comparator with a dead PMOS pair could pass.
+     - Serious
+     - In every sample the slow ramp runs around 0.5 V, 1.5 V and 2.5 V, the
+       offset of largest magnitude is reported with its sign, and a level
+       without a trip fails (*Verification*).
      - Comparator bench, spec row comparator_offset (planned). Open under
        ``unbuilt:cell:comparator``.
+   * - 17
+     - The plan asked for a gm/Id of at least 20 V⁻¹ in the input pair, but
+       pfet_g5v0d10v5 at W/L = 800 gives 16.4 V⁻¹ to 18.5 V⁻¹ at 85 °C, and
+       20 V⁻¹ at 85 °C needs a W/L of about 5000.
+     - Moderate
+     - The pair is sized for 500 µS at ss and 85 °C, with margin, at the
+       gm/Id that the device gives, which takes a tail of 55 µA to 62 µA. The
+       OTA's budget rises to 170 µA and the channel's to 250 µA, against
+       300 µA (*Integrator*, *Budgets*).
+     - Device tables of the sizing study (planned) and spec row current
+       (planned). Open under ``unbuilt:study:sizing`` and
+       ``column:spec:current``. The reference input_pair gives 581 µS at
+       30 µA a side, tt and 27 °C, in the second route of the pair bench
+       (``tests/cases/pair_offset_check.sp``).
+   * - 18
+     - The first folding sinks, 16 one-finger devices of 8 µm by 2 µm at
+       40 µA, had 470 µS to 554 µS of gm, about the pair's, so with the
+       kit's NMOS thermal factor of about 1.3 the pair and sinks alone gave
+       about 12.5 nV/√Hz at 85 °C against 10.
+     - Serious
+     - The sinks are long and in strong inversion, with a gm well under half
+       the pair's, and degenerated where the 0.5 V output floor allows. The
+       noise row still closes at 12.5 nV/√Hz, about 1310 e, so this is
+       margin rather than a lost row (*Integrator*).
+     - Noise split of the sizing study, the OTA's noise figure and the noise
+       bench (all planned). Open under ``unbuilt:study:sizing`` and
+       ``column:spec:noise``. The fold_mirror of this release does not
+       follow the fix yet. To stay in saturation with its outputs down to
+       0.35 V it runs its mirror devices at a gm/Id of about 10.6 V⁻¹, so
+       each output of 40 µA has about 425 µS of gm at tt and 27 °C and
+       366 µS at 85 °C, from an operating point of
+       ``tests/cases/mirror_ratio_check.sp``. The sizing study has to choose
+       between this floor and the sinks' gm.
+   * - 19
+     - The mirror ratio rows ran without mismatch. With 30 seeds at 27 °C the
+       fold mirror's outputs were off by 2.4% at 1σ, worst -7.4%, and the
+       load mirror's by 1.75%, worst -4.35%, because each reference was one
+       small unit.
+     - Serious
+     - The mirror ratio rows also run 40 mismatch samples judged at 3σ, and
+       the reference devices get the area that the 1% ratio budget needs
+       (*Integrator*).
+     - Spec rows fold_mirror_ratio_mc and load_mirror_ratio_mc, 40 samples
+       at tt judged at 3σ, beside the corner rows, with the fold outputs swept
+       from 0.35 V. load_mirror meets its row with six reference fingers of
+       24 µm by 19.5 µm. fold_mirror reaches -1.44% and +1.61% extracted with
+       two reference fingers of 24 µm by 11.5 µm, and its row stays unmet.
+       Four recorded attempts in ``doc/attempts`` show that the row is met
+       only by a cell 1.34 mm tall, so the row is printed as a stretch row
+       with those records. The ``[[spec]]`` rows are in
+       ``signoff/column.toml``.
+   * - 20
+     - The first pair and mirror straps were not mirrored. Extracted,
+       drain_a to source was 36.5 fF against 29.0 fF for drain_b, and
+       drain_b to gate_a 7.6 fF against 1.0 fF for drain_a to gate_b.
+     - Moderate
+     - The two nets of a matched pair get straps at mirrored offsets, so each
+       sees the same wiring (*Layout primitives*).
+     - ``tests/coupling.tcl`` in ``make test``, on the netlists that
+       ``signoff extract`` writes for input_pair, fold_mirror and load_mirror,
+       with the tolerance and its reason under *Matched wiring* in
+       ``doc/primitives.rst``. The pair's largest difference is now 0.02 fF,
+       and drain_b to gate_a meets drain_a to gate_b at 1.11 fF and 1.09 fF.
+   * - 21
+     - The bench checks compared copies of the pair and mirror benches with
+       figures pasted into them, so a sign flip of the pair bench's gate
+       drive and a mirror ratio of 4 in place of 8 both left them passing.
+     - Serious
+     - Each second-route check runs the bench that signoff runs, through
+       ``signoff sim``, and compares its live figure with the second route
+       (*Verification*).
+     - ``tests/bench_checks.tcl`` in ``make test``, with two deliberate test
+       bugs, ``tests/cases/bench_pair_sign.patch`` and
+       ``tests/cases/bench_mirror_ratio.patch``, each applied to a copy and
+       each making its check fail.
+   * - 22
+     - During the transfer the AFT branch, R and 4 pF, and 6.2 pF of unused
+       feedback units on the output loaded the OTA. The branch forms a slow
+       mode Ch(R + 1/(gm·β)), which at 200 kΩ, ss, -20 °C and Cin 30 pF
+       lasts 1.27 µs and starts at 8.9%, so settling to 0.1% took 5.7 µs,
+       and 4.4 µs to 4.6 µs at 100 kΩ against the plan's 3.5 µs.
+     - Serious
+     - Unused feedback bits leave the output as well as the summing node.
+       Rows are judged at named hold settings, settling at Cin 30 pF and
+       25 kΩ at the integrator output and the AFT hold capacitor, noise and
+       linearity at Cin 10 pF and 100 kΩ, and the settling budget counts the
+       slow mode at 4.2 µs in all (*Integrator*, *Budgets*).
+     - LVS of feedback_bank, whose schematic has select switches on both
+       plates of every bit, and spec row hold_switch_ron, whose limit of a
+       tenth of 25 kΩ keeps the slow mode within 10%. The settling bench at
+       ss cold and the tail_quarter fault at the same setting are planned.
+       Open under ``column:spec:settling`` and
+       ``unbuilt:fault:tail_quarter``.
+   * - 23
+     - The noise budget took the hold resistor at its cold value with hot
+       kT, and counted 1.2 pF for the injection bank, while the kit's
+       smallest MIM unit of 2 µm by 2 µm gives 2.4 pF to 2.9 pF for 255
+       units. At ff and 85 °C the white term is about 970 e at 10 nV/√Hz,
+       and the MUX switch's noise adds about 620 e, about 1410 e in all
+       against 1500.
+     - Moderate
+     - The budget is taken at ff and 85 °C with the real bank and the MUX
+       term, the OTA white-noise target is 8 nV/√Hz for about 1290 e in all,
+       and VINJ lies between 0.52 V and 0.89 V so that 2 µm units meet both
+       the step and the range (*Integrator*, *Budgets*).
+     - Spec rows injection_step and injection_range at VINJ 0.7 V on the
+       extracted injection_bank, at every corner and both supplies. The
+       injection bench's own measure of the bank's load on the summing node
+       gives 2.52 pF at ff to 3.47 pF at ss, above the plan's 2.9 pF at
+       capacitor high (``doc/primitives.rst``). The noise bench at ff hot
+       and the sizing study's noise split are planned. Open under
+       ``column:spec:noise`` and ``unbuilt:study:sizing``.
+   * - 24
+     - Each sign-off run is one sample and keeps its mismatch, so a bisection
+       over 8 code bits at every corner and sample would add about 33 CPU
+       minutes and take CI past 60 minutes on two cores.
+     - Moderate
+     - Codes are found on the netlist without mismatch by two runs and an
+       interpolation, written by a make target into a committed table, and
+       confirmed by the corner rows (*Integrator*, *CI budget*).
+     - CI time on two cores, recorded in ``doc/ci.rst`` with each bench, and
+       the corner rows' code check on the row bench (planned). Open under
+       ``column:spec:offset``.
 
 Open and clear items
 ====================
