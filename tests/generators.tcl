@@ -362,5 +362,9 @@ test mirror-rows-draws {a mirror in three rows with a cascode row draws and labe
     lsort [dict keys [dict get $drawn ports]]
 } {cascode in mid_a mid_b mid_ref out_a out_b source}
 
+test parameters-odd {a parameter list that is not name and value pairs is refused} {
+    refusal {column::diffpair odd_parameters {type n w}}
+} {diffpair parameters 'type n w' are not pairs of name and value}
+
 finish generators
 quit -noprompt

@@ -102,6 +102,19 @@ proc column::check_coordinate {what value} {
     }
 }
 
+# The caller's parameters over a generator's defaults, each name known.
+proc column::merge_request {generator defaults parameters} {
+    if {[catch {dict size $parameters}]} {
+        error "$generator parameters '$parameters' are not pairs of name and value"
+    }
+    foreach key [dict keys $parameters] {
+        if {![dict exists $defaults $key]} {
+            error "$generator has no parameter '$key'"
+        }
+    }
+    return [dict merge $defaults $parameters]
+}
+
 # Nets as pairs of role and name. A netlist folds case, so names that differ
 # only in case are one net.
 proc column::check_nets {nets} {

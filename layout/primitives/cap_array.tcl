@@ -348,12 +348,7 @@ proc column::cap_array {name parameters} {
     variable lane_bus_width
     variable lane_bus_pitch
     set defaults {bits 4 w 2 l 2 top common bottom_nets {} top_nets {} shield shield}
-    foreach key [dict keys $parameters] {
-        if {![dict exists $defaults $key]} {
-            error "cap_array has no parameter '$key'"
-        }
-    }
-    set request [dict merge $defaults $parameters]
+    set request [column::merge_request cap_array $defaults $parameters]
     dict with request {}
     if {![string is integer -strict $bits] || $bits < 1 || $bits > 8} {
         error "bit count '$bits' is not an integer from 1 to 8"

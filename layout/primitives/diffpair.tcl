@@ -3,12 +3,7 @@
 proc column::diffpair {name parameters} {
     set defaults {type p w 1 l 1 fingers 4 rows 1 \
         gate_a gate_a gate_b gate_b drain_a drain_a drain_b drain_b source source body body}
-    set request [dict merge $defaults $parameters]
-    foreach key [dict keys $parameters] {
-        if {![dict exists $defaults $key]} {
-            error "diffpair has no parameter '$key'"
-        }
-    }
+    set request [column::merge_request diffpair $defaults $parameters]
     dict with request {}
     column::check_device $type $w $l 1
     column::check_count "row count" $rows [dict get $column::count_limits rows]

@@ -39,12 +39,7 @@ proc column::split_rows {order count} {
 proc column::mirror {name parameters} {
     set defaults {type n w 1 l 1 cascode_l 1 nf 2 ratio {1 1} outputs {out} \
         rows 1 cascode_rows 1 in in cascode cascode source source body body}
-    set request [dict merge $defaults $parameters]
-    foreach key [dict keys $parameters] {
-        if {![dict exists $defaults $key]} {
-            error "mirror has no parameter '$key'"
-        }
-    }
+    set request [column::merge_request mirror $defaults $parameters]
     dict with request {}
     column::check_device $type $w $l $nf
     column::check_device $type $w $cascode_l $nf

@@ -8,12 +8,7 @@
 proc column::tgate {name parameters} {
     set defaults {n_width 2 n_length 0.5 n_fingers 2 p_width 2 p_length 0.5 p_fingers 2 dummies 1 \
         in in out out on on off off vdd vdd vss vss}
-    set request [dict merge $defaults $parameters]
-    foreach key [dict keys $parameters] {
-        if {![dict exists $defaults $key]} {
-            error "tgate has no parameter '$key'"
-        }
-    }
+    set request [column::merge_request tgate $defaults $parameters]
     dict with request {}
     column::check_device n $n_width $n_length $n_fingers
     column::check_device p $p_width $p_length $p_fingers
