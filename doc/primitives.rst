@@ -363,7 +363,8 @@ limit comes from.
      - Refused when
    * - any
      - pair, mirror, capacitor array, transmission gate
-     - the generator has no parameter of that name
+     - the generator has no parameter of that name, or the parameters are
+       not pairs of name and value
    * - type
      - pair, mirror
      - it is neither ``n`` nor ``p``
