@@ -26,9 +26,16 @@ bench or a cell measures the whole run once on two cores, with
        both supplies, three planted faults, the layout check and 162 own
        tests
      - 275 s
+   * - 2026-12-23
+     - 682aca8
+     - the same cells with the mirrors resized, the mirror bench also at
+       40 samples, the live bench checks, the coupling test on three
+       extracted cells and 374 own tests
+     - 401 s
 
 Of the 77 s, the specification rows took 63 s, most of it the 40 pair samples,
 each of which loads the kit's models once. Of the 275 s, the specification
 rows took 178 s, DRC 26 s and the planted faults 40 s. A separate run of
 ``make own-tests`` took 58 s, of which the layout check's cases, each drawn in
-a fresh Magic, took 26 s in CI.
+a fresh Magic, took 26 s in CI. Of the 401 s, the specification rows took
+260 s, DRC 31 s, LVS and extraction 28 s each, and the planted faults 37 s.

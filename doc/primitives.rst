@@ -621,10 +621,7 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/column.toml`` on the
-extracted layouts at commit 24530c6. The pair figures are the same as at
-commit 2d19b30, where that cell was last changed. The mirror figures come from
-``signoff sim signoff/column.toml mirror --samples 40`` on the extracted
-layouts at the working tree of this change.
+extracted layouts, in the CI run of a clean clone at commit 682aca8.
 
 .. list-table::
    :header-rows: 1
@@ -633,13 +630,13 @@ layouts at the working tree of this change.
      - Worst figure
      - Where
    * - pair_offset
-     - −2.69 mV and +2.69 mV
+     - −2.60 mV and +2.49 mV
      - tt, 40 samples
    * - fold_mirror_ratio
      - 0.254%
      - ss_hot
    * - fold_mirror_ratio_mc
-     - −1.44% and +1.61%, not met
+     - −1.44% and +1.61%, unmet
      - tt, 40 samples
    * - load_mirror_ratio
      - 0.092%

@@ -35,6 +35,7 @@ So `make` and `make test` succeed on an open sign-off. Read the last line and `s
 | --- | --- |
 | `make` | builds every netlist and layout from source and runs `signoff run signoff/column.toml` |
 | `make check-layout` | runs the project's layout check (closed guard rings, end dummies of pairs and mirrors) on every built GDS |
+| `make coupling` | extracts input_pair, fold_mirror and load_mirror and compares the couplings of each matched pair of nets |
 | `make test` | runs the project's own tests, the layout check and then the same sign-off |
 
 `make test` ends its own tests with a line `N passed, N failed`. CI runs `.ci/run`, which installs what it needs, calls `make test` and prints `signoff/pending`.
