@@ -28,7 +28,7 @@ build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
 coupling: $(COUPLING_CELLS:%=build/extracted/%.spice)
 	@mkdir -p build/tests
 	tclsh tests/coupling.tcl > build/tests/coupling.log 2>&1 || { cat build/tests/coupling.log; exit 1; }
-	@grep -E "^==== .* FAILED|closest|Total" build/tests/coupling.log || true
+	@grep -E "^==== .* FAILED|largest|Total" build/tests/coupling.log || true
 
 signoff: layouts netlists
 	signoff run signoff/column.toml

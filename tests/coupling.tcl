@@ -4,8 +4,7 @@ source tests/setup.tcl
 # of load_mirror lies beside its own cascode's drain, in or out, inside the
 # device.
 namespace eval coupling {
-    variable floor 0.5
-    variable share 0.1
+    variable tolerance 0.5
     variable cells {
         input_pair {{gate_a gate_b} {drain_a drain_b}} {}
         fold_mirror {{out_a out_b} {mid_a mid_b}} {}
@@ -130,15 +129,13 @@ proc coupling::by_difference {left right} {
     return [expr {$left_difference < $right_difference ? -1 : $left_difference > $right_difference}]
 }
 
-# pass, or fail with every comparison whose difference is past both the
-# floor and the share of the larger coupling
+# pass, or fail with every comparison past the tolerance
 proc coupling::verdict {path pairs {apart {}}} {
-    variable floor
-    variable share
+    variable tolerance
     set misses {}
     foreach row [compare [read_netlist $path] $pairs $apart] {
         lassign $row a third b other ca cb
-        if {abs($ca - $cb) > max($floor, $share * max($ca, $cb))} {
+        if {abs($ca - $cb) > $tolerance} {
             lappend misses [format "%s to %s %.2f fF, %s to %s %.2f fF" $a $third $ca $b $other $cb]
         }
     }
@@ -155,28 +152,28 @@ proc coupling::case {name pairs {apart {}}} {
     return $message
 }
 
-test coupling-inside {a small difference just inside the floor} {
+test coupling-inside {a difference just inside the tolerance} {
     coupling::case inside {{a b}}
 } pass
 
-test coupling-past-a {a couples just past the floor more than b} {
+test coupling-past-a {a couples just past the tolerance more than b} {
     coupling::case past_a {{a b}}
 } {fail: a to x 1.00 fF, b to x 0.49 fF}
 
-test coupling-past-b {b couples just past the floor more than a} {
+test coupling-past-b {b couples just past the tolerance more than a} {
     coupling::case past_b {{a b}}
 } {fail: a to x 0.49 fF, b to x 1.00 fF}
 
-test coupling-share-inside {a large difference just inside the share} {
-    coupling::case share_inside {{a b}}
-} pass
+test coupling-large-near {a large coupling gets no share of its own} {
+    coupling::case large_near {{a b}}
+} {fail: a to x 50.00 fF, b to x 45.10 fF}
 
-test coupling-share-past-a {a couples just past the share more than b} {
-    coupling::case share_past_a {{a b}}
+test coupling-large-past-a {a couples 5.1 fF more of 50 fF than b} {
+    coupling::case large_past_a {{a b}}
 } {fail: a to x 50.00 fF, b to x 44.90 fF}
 
-test coupling-share-past-b {b couples just past the share more than a} {
-    coupling::case share_past_b {{a b}}
+test coupling-large-past-b {b couples 5.1 fF more of 50 fF than a} {
+    coupling::case large_past_b {{a b}}
 } {fail: a to x 44.90 fF, b to x 50.00 fF}
 
 test coupling-swapped {a to d meets b to e, not b to d} {
@@ -238,19 +235,9 @@ test coupling-empty {a netlist without capacitance fails} {
 foreach {cell pairs apart} $coupling::cells {
     set path build/extracted/$cell.spice
     if {![catch {coupling::compare [coupling::read_netlist $path] $pairs $apart} rows] && [llength $rows]} {
-        set closest {}
-        set closest_use -1
-        foreach row $rows {
-            lassign $row a third b other ca cb
-            set use [expr {abs($ca - $cb) / max($coupling::floor, $coupling::share * max($ca, $cb))}]
-            if {$use > $closest_use} {
-                set closest $row
-                set closest_use $use
-            }
-        }
-        lassign $closest a third b other ca cb
-        puts [format "%s: closest to its limit %s to %s %.2f fF against %s to %s %.2f fF, %.0f%% of the allowed difference" \
-            $cell $a $third $ca $b $other $cb [expr {100 * $closest_use}]]
+        lassign [lindex $rows 0] a third b other ca cb
+        puts [format "%s: largest difference %.2f fF, %s to %s %.2f fF against %s to %s %.2f fF" \
+            $cell [expr {abs($ca - $cb)}] $a $third $ca $b $other $cb]
     }
     test coupling-$cell "matched nets of the extracted $cell" {
         if {[catch {coupling::verdict $path $pairs $apart} message]} {

@@ -8,5 +8,5 @@ foreach name {MREF MA MB} {
 set reference [dict get $devices MREF]
 set core [column::mirror fold_mirror_core [dict create type n \
     w [column::finger_width $reference] l [dict get $reference l] \
-    cascode_l [dict get $devices MCREF l] nf $unit_fingers ratio $ratio rows 5 outputs {out_a out_b}]]
+    cascode_l [dict get $devices MCREF l] nf $unit_fingers ratio $ratio rows 6 cascode_rows 2 outputs {out_a out_b}]]
 column::reference_cell fold_mirror $core ptap {in out_a out_b cascode source}

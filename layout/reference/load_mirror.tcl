@@ -8,5 +8,5 @@ foreach name {MREF MOUT} {
 set reference [dict get $devices MREF]
 set core [column::mirror load_mirror_core [dict create type p \
     w [column::finger_width $reference] l [dict get $reference l] \
-    cascode_l [dict get $devices MCREF l] nf $unit_fingers ratio $ratio rows 3 outputs {out}]]
+    cascode_l [dict get $devices MCREF l] nf $unit_fingers ratio $ratio rows 4 cascode_rows 2 outputs {out}]]
 column::reference_cell load_mirror $core nwell {in out cascode source}

@@ -1,4 +1,4 @@
-* a and b differ by 0.49 fF to x, just inside the 0.5 fF floor
+* a and b differ by 0.49 fF to x, just inside the 0.5 fF tolerance
 .subckt inside a b x
 Cw0 a x 1.0e-15
 Cw1 b x 0.51e-15

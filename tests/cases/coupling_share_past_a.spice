@@ -1,5 +1,0 @@
-* a couples 5.1 fF more to x than b, just past 10% of the larger 50 fF
-.subckt share_past_a a b x
-Cw0 a x 50.0e-15
-Cw1 b x 44.9e-15
-.ends
