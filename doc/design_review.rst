@@ -282,7 +282,7 @@ planned and the fix is the rule that the part must follow.
      - Spec rows fold_mirror_ratio_mc and load_mirror_ratio_mc, 40 samples
        at tt judged at 3σ, beside the corner rows, with the fold outputs swept
        from 0.35 V. load_mirror meets its row with six reference fingers of
-       24 µm by 19.5 µm. fold_mirror reaches -1.44% and +1.61% extracted with
+       24 µm by 19.5 µm. fold_mirror reaches -1.60% and +1.65% extracted with
        two reference fingers of 24 µm by 11.5 µm, and its row stays unmet.
        Four recorded attempts in ``doc/attempts`` show that the row is met
        only by a cell 1.34 mm tall, so the row is printed as a stretch row

@@ -68,6 +68,13 @@ single row the piece is the whole palindrome. Every row ends in dummies, and a
 tap strip of the well's type runs between rows to the guard ring, so that long
 fingers stay within 15 um of a tap.
 
+A unit at the end of a row faces a dummy, while the others face their
+neighbours, so the two nets of a matched pair see the same wiring only when
+the ends of the rows fall equally to both. A single row of a palindrome has
+the same device at both ends, and so has the middle row of an odd count. The
+reference instances therefore use even row counts, chosen so that the ends
+fall equally, and the coupling test below holds them to it.
+
 .. list-table::
    :header-rows: 1
 
@@ -239,39 +246,32 @@ load_mirror the nets ``in`` and ``out`` are left out, because inside each
 cascode the inner net's stripes flank the drain stripe, which is ``in`` for
 ``mid_ref`` and ``out`` for ``mid_out``.
 
-The test fails where two compared couplings differ by more than 0.5 fF and
-by more than 10% of the larger of the two. A difference turns the swing of
-the third net into a differential charge. At the summing node, with Cf of
-2 pF, 2 fF from an aggressor that swings 2 V already gives 2 mV, the whole
-crosstalk limit of 0.1%, and the floor of 0.5 fF keeps such an error to a
-quarter of that. The larger couplings are those of the drains and inner nets
-to the body, the source and the cascode rows, nets that hold still in the OTA,
-where a difference only unbalances the capacitance of the two halves. There
-the share of 10% stays well below the 26% and the sevenfold differences of the
-first layout, and above what the placement of the units leaves. The strap
-wiring itself is symmetric, but in a mirror the units at the ends of a row
-face the dummies across the island gap while the others face their
-neighbours, and wiring cannot remove that.
+The test fails where two compared couplings differ by more than 0.5 fF. Such
+a difference turns the swing of the third net into a differential charge. At
+the summing node, with Cf of 2 pF, 2 fF from an aggressor that swings 2 V
+already gives 2 mV, the whole crosstalk limit of 0.1%, and 0.5 fF keeps such
+an error to a quarter of that. The same tolerance holds for the large
+couplings of the drains and inner nets to the body and the source, which
+unbalance the capacitance of the two halves when they differ.
 
-``make coupling`` prints for each cell the comparison that comes closest to
-its allowed difference. The figures below are from the layouts at the commit
-of this text.
+``make coupling`` prints the largest difference of each cell. The figures
+below are from the layouts at commit 2cf5312.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Closest comparison
-     - Share of the allowed difference
+     - Largest difference
+     - Between
    * - input_pair
-     - gate_a to drain_b 1.11 fF against gate_b to drain_a 1.09 fF
-     - 4%
+     - 0.02 fF
+     - gate_a and gate_b to drain_a and drain_b, each to its own
    * - fold_mirror
-     - out_a to the body 22.08 fF against out_b to the body 20.11 fF
-     - 89%
+     - 0.14 fF
+     - mid_a and mid_b to mid_ref, 20.38 fF and 20.24 fF
    * - load_mirror
-     - mid_ref to the body 72.21 fF against mid_out to the body 68.26 fF
-     - 55%
+     - 0.01 fF
+     - mid_ref and mid_out to the source, 51.45 fF and 51.46 fF
 
 Reference instances
 ===================
@@ -291,13 +291,13 @@ the top cell. A change of size in a schematic therefore moves both views.
      - pair in four rows, n-well ring
      - two pfet_g5v0d10v5 of 32 fingers of 10 um by 1 um
    * - fold_mirror
-     - mirror 2:16:16 of one-finger units in five rows and a cascode row,
+     - mirror 2:16:16 of one-finger units in six rows and two cascode rows,
        p-tap ring
      - nfet_g5v0d10v5 fingers of 24 um, 11.5 um mirror and 2 um cascode
        lengths
    * - load_mirror
-     - mirror 6:6 of one-finger units in three rows and a cascode row, n-well
-       ring
+     - mirror 6:6 of one-finger units in four rows and two cascode rows,
+       n-well ring
      - pfet_g5v0d10v5 fingers of 24 um, 19.5 um mirror and 1 um cascode
        lengths
    * - nwell_ring_ref
@@ -621,7 +621,7 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/column.toml`` on the
-extracted layouts, in the CI run of a clean clone at commit 682aca8.
+extracted layouts at commit 2cf5312.
 
 .. list-table::
    :header-rows: 1
@@ -636,13 +636,13 @@ extracted layouts, in the CI run of a clean clone at commit 682aca8.
      - 0.254%
      - ss_hot
    * - fold_mirror_ratio_mc
-     - −1.44% and +1.61%, unmet
+     - −1.60% and +1.65%, unmet
      - tt, 40 samples
    * - load_mirror_ratio
      - 0.092%
      - ss_hot
    * - load_mirror_ratio_mc
-     - −0.65% and +0.69%
+     - −0.73% and +0.78%
      - tt, 40 samples
    * - injection_step
      - 9.19 fC
@@ -676,7 +676,7 @@ width, and the kit models no nfet_g5v0d10v5 longer than 20 um. In schematic
 runs of the same bench, fold_mirror_ratio_mc gave −1.05% and +0.91% with four
 reference fingers of 24 um by 20 um, in a cell 673 um tall, and was met at
 −0.82% and +0.77% only with eight, in a cell 1343 um tall. The fold_mirror
-drawn here is 164 um tall and load_mirror 111 um, both within 140 um of width.
+drawn here is 119 um by 218 um and load_mirror 119 um by 165 um.
 fold_mirror_ratio_mc is therefore unmet. It stays in ``signoff/column.toml``
 with its limit and with the records of these attempts in ``doc/attempts`` as
 ``out_of_reach``, marked as a stretch row, because the locked list of open
