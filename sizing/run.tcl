@@ -189,7 +189,7 @@ proc sizing::run_decks {decks} {
         if {![string match "*sizing run complete*" $log]} {
             error "run $name stopped early, see [file join $folder run.log]"
         }
-        if {[regexp -line {^.*[Ee]rror.*$} $log line]} {
+        if {[regexp -line -nocase {^.*\yerror\y.*$} $log line]} {
             error "run $name: [string trim $line]"
         }
     }
