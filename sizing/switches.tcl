@@ -1,0 +1,126 @@
+proc sizing::switch_choices {} {
+    set choices [dict create]
+    # A tenth of the smallest hold resistor (25 kOhm), so the switch moves
+    # the hold time constant by at most 10%. These are the hold_switch sizes.
+    dict set choices hold [dict create nwidth 3.5 nlength 0.5 nfingers 2 \
+        pwidth 5 plength 0.5 pfingers 2 ron_max 2500 purpose "sample and hold, BEF and AFT"]
+    # The switches on both plates of the 2 pF bit put 2 Ron x 2 pF in the
+    # feedback path, held to 1% of the closed-loop time constant
+    # 1/(2 pi 7 MHz 0.055) = 413 ns, so Ron at most 1 kOhm.
+    dict set choices select [dict create nwidth 5 nlength 0.5 nfingers 6 \
+        pwidth 5 plength 0.5 pfingers 6 ron_max 1000 purpose "feedback bit select"]
+    # The reset switch empties the whole 7.5 pF bank in 20 time constants
+    # within 0.5 us (about 2e-9 left), so Ron at most 25 ns / 7.5 pF.
+    dict set choices reset [dict create nwidth 3.5 nlength 0.5 nfingers 2 \
+        pwidth 5 plength 0.5 pfingers 2 ron_max 3300 purpose "integrator reset"]
+    # 0.01% takes 9.2 time constants of Ron and 1.33 pF (4 pF hold in series
+    # with the 2 pF bus) in the 0.5 us MUX phase, or 41 kOhm, halved here
+    # for capacitor high and wiring.
+    dict set choices mux [dict create nwidth 1.5 nlength 0.5 nfingers 1 \
+        pwidth 1.5 plength 0.5 pfingers 1 ron_max 20000 purpose "hold capacitor to bus"]
+    return $choices
+}
+
+proc sizing::switch_run {name condition} {
+    return switch_${name}_[dict get $condition name]
+}
+
+proc sizing::switch_fingers {switch} {
+    foreach key {nwidth nlength nfingers pwidth plength pfingers ron_max} {
+        if {![dict exists $switch $key]} {
+            error "switch has no $key"
+        }
+        if {![number [dict get $switch $key]] || [dict get $switch $key] <= 0} {
+            error "switch $key '[dict get $switch $key]' is not a positive number"
+        }
+    }
+    set lines {}
+    foreach type {n p} body {0 vdd} gate {on off} {
+        set count [dict get $switch ${type}fingers]
+        if {![string is integer -strict $count]} {
+            error "finger count '$count' is not a whole number"
+        }
+        for {set finger 1} {$finger <= $count} {incr finger} {
+            lappend lines "X$type$finger left $gate right $body ${type}finger"
+        }
+    }
+    return [join $lines \n]
+}
+
+proc sizing::switch_decks {conditions switches} {
+    set decks [dict create]
+    foreach condition $conditions {
+        set header [header $condition]
+        dict for {name switch} $switches {
+            set values [list @header@ $header @fingers@ [switch_fingers $switch]]
+            foreach key {nwidth nlength nfingers pwidth plength pfingers} {
+                lappend values @$key@ [dict get $switch $key]
+            }
+            dict set decks [switch_run $name $condition] [deck switch $values]
+        }
+    }
+    return $decks
+}
+
+# on-resistance rows of one run, checked to cover 0.5 V to 2.5 V
+proc sizing::switch_table {path} {
+    set rows [read_table $path]
+    if {[llength $rows] != 21} {
+        error "table $path has [llength $rows] rows, not 21 levels"
+    }
+    set step 0
+    foreach row $rows {
+        foreach key {level ron} {
+            if {![dict exists $row $key]} {
+                error "table $path has no $key"
+            }
+        }
+        if {abs([dict get $row level] - (0.5 + 0.1 * $step)) > 1e-6} {
+            error "table $path: level [dict get $row level] where [expr {0.5 + 0.1 * $step}] was due"
+        }
+        if {[dict get $row ron] <= 0} {
+            error "table $path: on-resistance [dict get $row ron] at [dict get $row level] V"
+        }
+        incr step
+    }
+    return $rows
+}
+
+proc sizing::switch_results {conditions switches folders} {
+    set results [dict create]
+    dict for {name switch} $switches {
+        set ron {}
+        set charge {}
+        foreach condition $conditions {
+            set run [switch_run $name $condition]
+            if {![dict exists $folders $run]} {
+                error "no run $run"
+            }
+            set folder [dict get $folders $run]
+            if {![file isdirectory $folder]} {
+                error "no folder $folder for run $run"
+            }
+            foreach row [switch_table [file join $folder ron.txt]] {
+                if {$ron eq "" || [dict get $row ron] > [lindex $ron 0]} {
+                    set ron [list [dict get $row ron] [dict get $condition name] [dict get $row level]]
+                }
+            }
+            set found [figures [read_file [file join $folder run.log]]]
+            foreach {label level} {050 0.5 150 1.5 250 2.5} {
+                set value [expr {abs([figure $found charge_$label $run])}]
+                if {$charge eq "" || $value > [lindex $charge 0]} {
+                    set charge [list $value [dict get $condition name] $level]
+                }
+            }
+        }
+        if {$ron eq ""} {
+            error "no condition for switch $name"
+        }
+        set ron_max [dict get $switch ron_max]
+        dict set results $name [dict create \
+            ron [lindex $ron 0] ron_condition [lindex $ron 1] ron_level [lindex $ron 2] \
+            charge [lindex $charge 0] charge_condition [lindex $charge 1] charge_level [lindex $charge 2] \
+            ron_max $ron_max met [expr {[lindex $ron 0] <= $ron_max}]]
+    }
+    return $results
+}
