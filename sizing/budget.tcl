@@ -16,13 +16,18 @@ proc sizing::positive {what value} {
     return $value
 }
 
+proc sizing::kt_over_c {kelvin capacitance} {
+    variable boltzmann
+    if {![number $capacitance] || $capacitance <= 0} {
+        error "capacitance $capacitance is not positive"
+    }
+    return [expr {sqrt($boltzmann * $kelvin / $capacitance)}]
+}
+
 # kT/C of two samples of capacitance C, as charge through Cf in electrons
 proc sizing::sampled_charge {kelvin capacitance through} {
-    variable boltzmann
     variable charge
-    positive "capacitance" $capacitance
-    set volts [expr {sqrt(2 * $boltzmann * $kelvin / $capacitance)}]
-    return [expr {$volts * $through / $charge}]
+    return [expr {sqrt(2) * [kt_over_c $kelvin $capacitance] * $through / $charge}]
 }
 
 # Noise of the hold capacitor Cs sharing its charge with a bus line Cb:
