@@ -45,9 +45,12 @@ proc sizing::bus_charge {kelvin hold bus through} {
 }
 
 # CDS takes the difference of two samples T apart, which weights the
-# output density by 4 sin^2(pi f T).
-proc sizing::cds_weight {frequency period} {
-    return [expr {4 * sin(acos(-1) * $frequency * $period) ** 2}]
+# output density by 4 sin^2(pi f T). The weight is averaged over each
+# step of the spectrum, since above about 300 kHz a log grid of 20 a
+# decade steps farther than its period 1 / T.
+proc sizing::cds_weight {low high period} {
+    set angle [expr {2 * acos(-1) * $period}]
+    return [expr {2 - (sin($angle * $high) - sin($angle * $low)) / ($angle / 2 * ($high - $low))}]
 }
 
 # Output noise density rows (frequency, onoise_spectrum, inoise_spectrum)
@@ -81,7 +84,7 @@ proc sizing::refer_spectrum {rows feedback period} {
     set previous {}
     foreach row $rows {
         set frequency [dict get $row frequency]
-        set density [expr {[dict get $row onoise_spectrum] ** 2 * [cds_weight $frequency $period]}]
+        set density [expr {[dict get $row onoise_spectrum] ** 2}]
         set share [expr {min(1.0, $white_input / [dict get $row inoise_spectrum] ** 2)}]
         set point [list $frequency [expr {$density * $share}] [expr {$density * (1 - $share)}]]
         if {$previous ne ""} {
@@ -90,8 +93,9 @@ proc sizing::refer_spectrum {rows feedback period} {
             if {$f1 <= $f0} {
                 error "the noise spectrum's frequencies do not rise at $f1 Hz"
             }
-            set white [expr {$white + ($w0 + $w1) / 2 * ($f1 - $f0)}]
-            set flicker [expr {$flicker + ($k0 + $k1) / 2 * ($f1 - $f0)}]
+            set weight [cds_weight $f0 $f1 $period]
+            set white [expr {$white + $weight * ($w0 + $w1) / 2 * ($f1 - $f0)}]
+            set flicker [expr {$flicker + $weight * ($k0 + $k1) / 2 * ($f1 - $f0)}]
         }
         set previous $point
     }
@@ -214,7 +218,10 @@ proc sizing::settle_time {rows column step_time swing} {
             set last [dict get $row time]
         }
     }
-    if {$last >= [dict get [lindex $rows end] time]} {
+    # A waveform still moving at the end meets its own last value, so
+    # it must stay in the band for at least as long as it took to get there.
+    set end [dict get [lindex $rows end] time]
+    if {$end - $last < $last - $step_time} {
         error "$column never settles within the run"
     }
     return [expr {$last - $step_time}]

@@ -174,7 +174,8 @@ namespace eval sizing {
 proc sizing::nodeset {condition inputs output} {
     set vdd [dict get $condition vdd]
     set levels [list xota.fold_a 0.4 xota.fold_b 0.4 xota.mirror [expr {$vdd - 1.3}] \
-        xota.top_a [expr {$vdd - 0.3}] xota.top_b [expr {$vdd - 0.3}] xota.tail 1.6]
+        xota.top_a [expr {$vdd - 0.3}] xota.top_b [expr {$vdd - 0.3}] xota.tail 1.6 \
+        xota.vbn 1.1 xota.vcn 1.4 xota.vcp [expr {$vdd - 1.5}] ibias [expr {$vdd - 1.5}]]
     set lines {}
     foreach {node level} [concat $inputs $levels [list out $output]] {
         lappend lines "v($node)=$level"
@@ -236,7 +237,7 @@ proc sizing::ota_decks {conditions passives} {
             dict set decks ota_gain_${name}_$level [deck ota_gain [list @header@ $header \
                 @netlist@ $netlist @reference@ $reference_current @vref@ $vref \
                 @level@ $level @load@ $load_capacitance \
-                @nodeset@ [nodeset $condition [list inm $vref] $level]]]
+                @nodeset@ [nodeset $condition [list inm $vref servo $vref] $level]]]
         }
         lassign $slew_levels low high
         dict set decks ota_slew_$name [deck ota_slew [list @header@ $header @netlist@ $netlist \
