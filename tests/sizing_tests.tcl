@@ -1,0 +1,359 @@
+source tests/setup.tcl
+source sizing/run.tcl
+set sizing::root sizing
+source sizing/devices.tcl
+source sizing/budget.tcl
+source sizing/ota.tcl
+source sizing/targets.tcl
+
+set folder build/tests/sizing
+file delete -force $folder
+file mkdir $folder
+set sizing::build $folder
+set sizing::jobs 2
+
+set conditions [sizing::conditions signoff/column.limits.toml]
+
+proc near {value expected share} {
+    expr {abs($value - $expected) <= $share * abs($expected)}
+}
+
+# kT/C
+
+test sizing-kt-over-c {kT/C of 4 pF at 300 K within 1% of sqrt(k T / C)} {
+    # sqrt(1.380649e-23 J/K x 300 K / 4e-12 F) = 32.2 uV
+    set hand [expr {sqrt(1.380649e-23 * 300 / 4e-12)}]
+    list [near $hand 32.2e-6 0.002] [near [sizing::kt_over_c 300 4e-12] $hand 0.01]
+} {1 1}
+
+test sizing-sampled-charge {two samples of 4 pF through 2 pF within 1% of the hand charge} {
+    # Two independent samples add their powers, so sqrt(2) x 32.2 uV
+    # on 2 pF, over 1.602176634e-19 C, is 568 electrons.
+    set volts [expr {sqrt(1.380649e-23 * 300 / 4e-12)}]
+    set hand [expr {sqrt(2) * $volts * 2e-12 / 1.602176634e-19}]
+    list [near $hand 568 0.002] [near [sizing::sampled_charge 300 4e-12 2e-12] $hand 0.01]
+} {1 1}
+
+# noise referral
+
+# Rows as refer_spectrum reads them, 20 a decade from 1 Hz to 1 GHz: a
+# white input density with an optional 1/f corner, the noise gain
+# Csum / Cf, and the hold's RC pole on the output only.
+proc spectrum {white corner gain resistance capacitance} {
+    set pole [expr {1 / (2 * acos(-1) * $resistance * $capacitance)}]
+    set rows {}
+    for {set point 0} {$point <= 180} {incr point} {
+        set frequency [expr {10 ** ($point / 20.0)}]
+        set input [expr {$white * sqrt(1 + $corner / $frequency)}]
+        set output [expr {$input * $gain / sqrt(1 + ($frequency / $pole) ** 2)}]
+        lappend rows [dict create frequency $frequency onoise_spectrum $output inoise_spectrum $input]
+    }
+    return $rows
+}
+
+# 10 nV/rtHz over the noise bandwidth pi/2 x 606 kHz of 74 kOhm and
+# 3.55 pF, times Csum / q for the charge, times sqrt(2) because the two
+# samples 9 us apart are uncorrelated after an RC of 263 ns.
+set pole [expr {1 / (2 * acos(-1) * 74e3 * 3.55e-12)}]
+set hand_white [expr {10e-9 * sqrt(acos(-1) / 2 * $pole) * 16e-12 / 1.602176634e-19 * sqrt(2)}]
+
+test sizing-refer-white {white electrons of a white spectrum within 10% of the hand figure} {
+    lassign [sizing::refer_spectrum [spectrum 10e-9 0 8.0 74e3 3.55e-12] 2e-12 9e-6] white flicker input
+    puts "white noise: refer_spectrum $white e, hand $hand_white e, flicker $flicker e"
+    list [near $white $hand_white 0.1] [near $input 10e-9 0.01]
+} {1 1}
+
+test sizing-refer-flicker {a 10 kHz flicker corner leaves the white figure and adds flicker} {
+    lassign [sizing::refer_spectrum [spectrum 10e-9 1e4 8.0 74e3 3.55e-12] 2e-12 9e-6] white flicker input
+    puts "with a 10 kHz corner: white $white e, flicker $flicker e"
+    list [near $white $hand_white 0.1] [expr {$flicker > 0}]
+} {1 1}
+
+# gm/Id on ngspice
+
+# Second route: the drain current of the same device at the table's gate
+# voltage and 5 mV either side, in a deck of our own.
+test sizing-gmid-difference {the table's gm/Id within 5% of a difference of operating points} {
+    set condition [sizing::condition $conditions tt_3.3]
+    set run [sizing::device_run n $condition 1]
+    set decks [dict filter [sizing::device_decks [list $condition]] key $run]
+    set folders [sizing::run_decks $decks]
+    set rows [sizing::device_table n $condition 1 [dict get $folders $run]]
+    set row {}
+    foreach candidate $rows {
+        if {$row eq "" || abs([dict get $candidate density] - 1.0) < abs([dict get $row density] - 1.0)} {
+            set row $candidate
+        }
+    }
+    set gate [dict get $row gate]
+    set template [sizing::read_file tests/cases/sizing_gm_difference.sp]
+    set deck [sizing::fill $template [list @header@ [sizing::header $condition] @type@ n \
+        @width@ $sizing::table_width @length@ 1 @drain@ [expr {[dict get $condition vdd] / 2}] \
+        @gate@ $gate @low@ [expr {$gate - 0.005}] @high@ [expr {$gate + 0.005}]]]
+    set folders [sizing::run_decks [dict create gm_difference $deck]]
+    set found [sizing::figures [sizing::read_file [file join [dict get $folders gm_difference] run.log]]]
+    set low [sizing::figure $found current_low gm_difference]
+    set high [sizing::figure $found current_high gm_difference]
+    set middle [sizing::figure $found current_middle gm_difference]
+    set difference [expr {($high - $low) / 0.01 / $middle}]
+    puts "gm/Id at $gate V, [format %.3g [dict get $row density]] uA/um: table [dict get $row gmid], difference $difference"
+    list [llength [dict keys $decks]] [near $difference [dict get $row gmid] 0.05]
+} {1 1}
+
+# targets just past their limits
+
+test sizing-targets-past {every target flags a figure 0.2% past its limit} {
+    set flagged {}
+    dict for {name target} $sizing::targets {
+        set limit [dict get $target limit]
+        set sense [dict get $target sense]
+        set past [expr {$sense eq "min" ? $limit * 0.998 : $limit * 1.002}]
+        lappend flagged $name [sizing::judge $past $limit $sense]
+    }
+    lsort -unique [dict values $flagged]
+} {unmet}
+
+test sizing-targets-at {every target passes a figure at its limit} {
+    set judged {}
+    dict for {name target} $sizing::targets {
+        lappend judged $name [sizing::judge [dict get $target limit] [dict get $target limit] [dict get $target sense]]
+    }
+    lsort -unique [dict values $judged]
+} {met}
+
+test sizing-targets-count {every target of the plan is judged above} {
+    dict size $sizing::targets
+} {16}
+
+# Every target at its limit in each of its conditions, with some values
+# replaced; returns the verdict, value and condition of the targets named.
+proc judged {order changes names} {
+    set figures [dict create]
+    dict for {name target} $sizing::targets {
+        foreach place [sizing::target_conditions $order [dict get $target where]] {
+            dict set figures $name $place [dict get $target limit]
+        }
+    }
+    foreach {name place value} $changes {
+        dict set figures $name $place $value
+    }
+    set verdicts [sizing::judge_targets $order $figures]
+    set result {}
+    foreach name $names {
+        set verdict [dict get $verdicts $name]
+        lappend result $name [dict get $verdict verdict] [format %.6g [dict get $verdict value]] \
+            [dict get $verdict condition]
+    }
+    return $result
+}
+
+test sizing-judge-targets-limits {all targets met with every figure at its limit} {
+    lsort -unique [lmap {name verdict value place} [judged $conditions {} [dict keys $sizing::targets]] {
+        set verdict
+    }]
+} {met}
+
+test sizing-judge-targets-past {pair gm 0.2% short and OTA current 0.2% over are unmet} {
+    judged $conditions {pair_gm ss_hot_3.3 499e-6 ota_current ff_cold_3.3 170.34e-6} {pair_gm ota_current}
+} {pair_gm unmet 0.000499 ss_hot_3.3 ota_current unmet 0.00017034 ff_cold_3.3}
+
+test sizing-judge-targets-within {pair gm and OTA current just inside at one condition leave the first at the limit worst} {
+    judged $conditions {pair_gm ss_hot_3.3 501e-6 ota_current ff_cold_3.3 169.66e-6} {pair_gm ota_current}
+} {pair_gm met 0.0005 ss_hot_3.0 ota_current met 0.00017 tt_3.0}
+
+# worst of unequal figures
+
+test sizing-worst-least {the least of two, in both orders} {
+    list [sizing::worst {ss_hot_3.0 480e-6 ss_hot_3.3 520e-6} least] \
+        [sizing::worst {ss_hot_3.3 520e-6 ss_hot_3.0 480e-6} least]
+} {{ss_hot_3.0 480e-6} {ss_hot_3.0 480e-6}}
+
+test sizing-worst-greatest {the greatest of two, in both orders} {
+    list [sizing::worst {ss_hot_3.0 480e-6 ss_hot_3.3 520e-6} greatest] \
+        [sizing::worst {ss_hot_3.3 520e-6 ss_hot_3.0 480e-6} greatest]
+} {{ss_hot_3.3 520e-6} {ss_hot_3.3 520e-6}}
+
+test sizing-worst-unknown-sense {a sense other than least or greatest} {
+    refusal {sizing::worst {ss_hot_3.0 1 ss_hot_3.3 2} largest}
+} {unknown sense largest}
+
+# pair_gm takes the least and white_noise the greatest over two conditions
+set unequal {pair_gm ss_hot_3.0 480e-6 pair_gm ss_hot_3.3 520e-6
+    white_noise ss_hot_3.0 7e-9 white_noise ss_hot_3.3 9e-9}
+set swapped {pair_gm ss_hot_3.0 520e-6 pair_gm ss_hot_3.3 480e-6
+    white_noise ss_hot_3.0 9e-9 white_noise ss_hot_3.3 7e-9}
+
+test sizing-judge-worst-first {worst pair gm at 3.0 V and noise at 3.3 V, conditions in file order} {
+    judged $conditions $unequal {pair_gm white_noise}
+} {pair_gm unmet 0.00048 ss_hot_3.0 white_noise unmet 9e-09 ss_hot_3.3}
+
+test sizing-judge-worst-reversed {the same with the conditions reversed} {
+    judged [lreverse $conditions] $unequal {pair_gm white_noise}
+} {pair_gm unmet 0.00048 ss_hot_3.0 white_noise unmet 9e-09 ss_hot_3.3}
+
+test sizing-judge-worst-swapped {the figures swapped between the conditions} {
+    judged $conditions $swapped {pair_gm white_noise}
+} {pair_gm unmet 0.00048 ss_hot_3.3 white_noise unmet 9e-09 ss_hot_3.0}
+
+test sizing-judge-worst-swapped-reversed {swapped figures with the conditions reversed} {
+    judged [lreverse $conditions] $swapped {pair_gm white_noise}
+} {pair_gm unmet 0.00048 ss_hot_3.3 white_noise unmet 9e-09 ss_hot_3.0}
+
+test sizing-judge-missing-place {a target without a figure at one of its conditions} {
+    refusal {
+        set figures [dict create]
+        dict for {name target} $sizing::targets {
+            foreach place [sizing::target_conditions $conditions [dict get $target where]] {
+                dict set figures $name $place [dict get $target limit]
+            }
+        }
+        dict unset figures white_noise ff_hot_3.0
+        sizing::judge_targets $conditions $figures
+    }
+} {target white_noise has no figure at ff_hot_3.0}
+
+# missing and garbled input
+
+test sizing-table-good {a well-formed table reads} {
+    set rows [sizing::read_table tests/cases/sizing_table_good.txt]
+    list [llength $rows] [dict get [lindex $rows 1] current]
+} {3 1.60000000e-06}
+
+test sizing-table-missing {a table that is not there} {
+    refusal {sizing::read_table tests/cases/sizing_table_missing.txt}
+} {no file tests/cases/sizing_table_missing.txt}
+
+test sizing-table-text {a word in place of a number} {
+    refusal {sizing::read_table tests/cases/sizing_table_text.txt}
+} {table tests/cases/sizing_table_text.txt: 'open' under current is no number}
+
+test sizing-table-nan {a NaN in place of a number} {
+    refusal {sizing::read_table tests/cases/sizing_table_nan.txt}
+} {table tests/cases/sizing_table_nan.txt: 'nan' under current is no number}
+
+test sizing-table-short-row {a row short of its last column} {
+    refusal {sizing::read_table tests/cases/sizing_table_short_row.txt}
+} {table tests/cases/sizing_table_short_row.txt: row '6.20000000e-01  1.60000000e-06' does not match its names}
+
+test sizing-table-names-only {a table of names and no rows} {
+    refusal {sizing::read_table tests/cases/sizing_table_names.txt}
+} {table tests/cases/sizing_table_names.txt has no rows}
+
+test sizing-figures-text {a figure line whose value is a word} {
+    refusal {sizing::figures "gain = 84.2\nname = abc\n"}
+} {unparsed figure line 'name = abc'}
+
+test sizing-run-undefined-model {a deck whose device has no model} {
+    refusal {sizing::run_decks [dict create undefined_model [sizing::read_file tests/cases/sizing_undefined_model.sp]]}
+} {ngspice failed in undefined_model}
+
+test sizing-run-no-end {a deck that never prints its closing line} {
+    refusal {sizing::run_decks [dict create no_end [sizing::read_file tests/cases/sizing_no_end.sp]]}
+} "run no_end stopped early, see $folder/runs/no_end/run.log"
+
+test sizing-refer-nan {a NaN noise density} {
+    set rows [spectrum 10e-9 0 8.0 74e3 3.55e-12]
+    lset rows 100 [dict replace [lindex $rows 100] onoise_spectrum nan]
+    refusal {sizing::refer_spectrum $rows 2e-12 9e-6}
+} {onoise_spectrum at 100000.0 Hz is nan, which is no noise contribution}
+
+test sizing-refer-negative {a negative noise density} {
+    set rows [spectrum 10e-9 0 8.0 74e3 3.55e-12]
+    lset rows 120 [dict replace [lindex $rows 120] inoise_spectrum -1e-8]
+    refusal {sizing::refer_spectrum $rows 2e-12 9e-6}
+} {inoise_spectrum at 1000000.0 Hz is -1e-8, which is no noise contribution}
+
+# An exponential step of 1 V with tau 100 ns from 1 us, sampled every
+# 2 ns to 12 us, or a ramp of 1 V over the same run.
+proc waveform {shape} {
+    set rows {}
+    for {set sample 0} {$sample <= 6000} {incr sample} {
+        set time [expr {$sample * 2e-9}]
+        set after [expr {max(0.0, $time - 1e-6)}]
+        set value [switch -- $shape {
+            exponential { expr {0.5 + 1 - exp(-$after / 100e-9)} }
+            ramp { expr {0.5 + $after / 11e-6} }
+        }]
+        lappend rows [dict create time $time v(out) $value]
+    }
+    return $rows
+}
+
+test sizing-settle-never {a ramp that never settles} {
+    refusal {sizing::settle_time [waveform ramp] v(out) 1e-6 1.0}
+} {v(out) never settles within the run}
+
+test sizing-line-two-points {a line fit of two outputs} {
+    refusal {sizing::line_deviation {0.5 2.5} {0 1e-3} 2.0}
+} {a line fit needs at least three outputs with one error each}
+
+test sizing-line-uneven {a line fit with one error short} {
+    refusal {sizing::line_deviation {0.5 1.5 2.5} {0 1e-3} 2.0}
+} {a line fit needs at least three outputs with one error each}
+
+# line deviation and linearity
+
+set outputs {0.5 0.7 0.9 1.1 1.3 1.5 1.7 1.9 2.1 2.3 2.5}
+
+# The bow a 4 t (1 - t) over t = 0 ... 1 in tenths has mean 0.6 a and a
+# flat fit line, so the ends lie 0.6 a below it: 1 mV gives 0.03% of 2 V.
+test sizing-line-bow {a parabolic bow of 1 mV over 11 outputs} {
+    set errors [lmap t {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0} {expr {1e-3 * 4 * $t * (1 - $t)}}]
+    near [sizing::line_deviation $outputs $errors 2.0] 0.03 1e-9
+} {1}
+
+test sizing-line-tilted-bow {the same bow on a tilted line} {
+    set errors [lmap t {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0} {expr {1e-3 * 4 * $t * (1 - $t) + 5e-3 * $t}}]
+    near [sizing::line_deviation $outputs $errors 2.0] 0.03 1e-9
+} {1}
+
+test sizing-linearity-flat {a flat gain bends nothing} {
+    expr {abs([sizing::linearity_estimate $outputs [lrepeat 11 80] [expr {1 / 6.0}] 2.0]) < 1e-9}
+} {1}
+
+# 1/A is 1e-4 (80 dB) up to 1.3 V, 5.5e-4 at 1.5 V and 1e-3 (60 dB) above,
+# so the trapezoids bend the summing node by d = 4.5e-4 about a mean
+# slope, each side of 1.5 V, in a V of heights 0, d h / 2, 3 d h / 2 ...
+# 9 d h / 2 with h = 0.2 V. Its mean 25/11 d h is the largest residual,
+# 2.045e-4 V, which is 1.227 mV at the output for beta 1/6, 0.06136% of 2 V.
+test sizing-linearity-kink {a gain step from 80 dB to 60 dB at 1.5 V} {
+    set gains [concat [lrepeat 5 80] [expr {-20 * log10(5.5e-4)}] [lrepeat 5 60]]
+    near [sizing::linearity_estimate $outputs $gains [expr {1 / 6.0}] 2.0] 0.06136 0.001
+} {1}
+
+# settling
+
+# gm 1 mS, beta 0.1, 7 pF load, 3.55 pF hold, 100 uA, 25 kOhm, 1 V step:
+# tau = 7 pF / 0.1 mS = 70 ns; slew = 100 uA / 10.55 pF = 9.479 V/us,
+# slewing 105.5 ns - 70 ns = 35.5 ns; the linear part starts from
+# 9.479 V/us x 70 ns = 0.6635 V and takes 70 ns x ln(663.5) = 454.8 ns;
+# the slow mode has 3.55 pF x (25 kOhm + 10 kOhm) = 124.25 ns, starts at
+# 1 / (1 + 2.5) = 0.2857 and takes 124.25 ns x ln(285.7) = 702.6 ns.
+test sizing-settling-estimate {slewing, linear and slow-mode times within 1% of hand arithmetic} {
+    set estimate [sizing::settling_estimate 1e-3 100e-6 0.1 7e-12 3.55e-12 25e3 1.0]
+    list [near [dict get $estimate slewing] 35.5e-9 0.01] [near [dict get $estimate linear] 454.8e-9 0.01] \
+        [near [dict get $estimate slow] 702.6e-9 0.01] [near [dict get $estimate start] 0.2857 0.01] \
+        [near [dict get $estimate total] 738.1e-9 0.01]
+} {1 1 1 1 1}
+
+# 0.1% of 1 V is reached at tau ln(1000) = 690.8 ns after the step.
+test sizing-settle-time {an exponential settles within one 2 ns sample of tau ln(1000)} {
+    set time [sizing::settle_time [waveform exponential] v(out) 1e-6 1.0]
+    puts "settle time [format %.4g $time] s against [format %.4g [expr {100e-9 * log(1000)}]] s"
+    expr {abs($time - 100e-9 * log(1000)) <= 2e-9}
+} {1}
+
+# mirror error
+
+# 3 x 10 /V x 5 mV um / sqrt(20 um^2) x sqrt(1/4 + 1/8) = 3 x 10 x 1.118 mV
+# x 0.6124 = 2.054%
+test sizing-mirror-error {the 3 sigma ratio error of a 4 to 8 mirror} {
+    near [sizing::mirror_error 5e-3 20 4 8 10] 2.054 0.001
+} {1}
+
+test sizing-mirror-error-swapped {the same with reference and output swapped} {
+    near [sizing::mirror_error 5e-3 20 8 4 10] 2.054 0.001
+} {1}
+
+file mkdir build/tests
+finish sizing_tests
