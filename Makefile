@@ -5,7 +5,9 @@ CELLS := $(sort $(basename $(notdir $(wildcard layout/reference/*.tcl))))
 LAYOUT_SOURCES := layout/make_cell.tcl layout/lib/draw.tcl $(wildcard layout/primitives/*.tcl)
 COUPLING_CELLS := input_pair fold_mirror load_mirror
 
-.PHONY: all layouts netlists signoff test own-tests coupling clean
+SIZING_SOURCES := $(wildcard sizing/*.tcl sizing/decks/*.sp) signoff/column.limits.toml
+
+.PHONY: all layouts netlists signoff test own-tests coupling sizing sizing-check clean
 .DELETE_ON_ERROR:
 
 all: layouts signoff
@@ -30,6 +32,19 @@ coupling: $(COUPLING_CELLS:%=build/extracted/%.spice)
 	tclsh tests/coupling.tcl > build/tests/coupling.log 2>&1 || { cat build/tests/coupling.log; exit 1; }
 	@grep -E "^==== .* FAILED|largest|Total" build/tests/coupling.log || true
 
+# The study writes its page and the sizes file, both committed.
+sizing:
+	tclsh sizing/sizing.tcl
+
+# A fresh run into build/ must give the committed page and sizes file.
+sizing-check:
+	@mkdir -p build/tests
+	tclsh sizing/sizing.tcl -build build/sizing -doc build/sizing/sizing.rst -sizes build/sizing/sizes.spice \
+		> build/tests/sizing_check.log 2>&1 || { cat build/tests/sizing_check.log; exit 1; }
+	@cat build/tests/sizing_check.log
+	@diff -u doc/sizing.rst build/sizing/sizing.rst && diff -u sizing/sizes.spice build/sizing/sizes.spice \
+		|| { echo "doc/sizing.rst or sizing/sizes.spice differs from a fresh run of make sizing"; exit 1; }
+
 signoff: layouts netlists
 	signoff run signoff/column.toml
 
@@ -52,8 +67,13 @@ own-tests: netlists layouts
 	@grep -E "^==== .* FAILED|Total" build/tests/workflow.log || true
 	tclsh tests/bench_logic.tcl > build/tests/bench_logic.log 2>&1 || { cat build/tests/bench_logic.log; exit 1; }
 	@grep -E "^==== .* FAILED|Total" build/tests/bench_logic.log || true
+	tclsh tests/sizing_tests.tcl > build/tests/sizing_tests.log 2>&1 || { cat build/tests/sizing_tests.log; exit 1; }
+	@grep -E "^==== .* FAILED|Total" build/tests/sizing_tests.log || true
+	tclsh tests/sizing_switch_tests.tcl > build/tests/sizing_switch_tests.log 2>&1 || { cat build/tests/sizing_switch_tests.log; exit 1; }
+	@grep -E "^==== .* FAILED|Total" build/tests/sizing_switch_tests.log || true
 	@$(MAKE) --no-print-directory coupling
-	@tclsh tests/summary.tcl build/tests generators tgate_tests cap_array_tests bench_checks bench_logic workflow layout_check coupling
+	@$(MAKE) --no-print-directory sizing-check
+	@tclsh tests/summary.tcl build/tests generators tgate_tests cap_array_tests bench_checks bench_logic workflow layout_check coupling sizing_tests sizing_switch_tests
 
 test: own-tests check-layout signoff
 
