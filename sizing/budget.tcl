@@ -30,6 +30,13 @@ proc sizing::sampled_charge {kelvin capacitance through} {
     return [expr {sqrt(2) * [kt_over_c $kelvin $capacitance] * $through / $charge}]
 }
 
+# the least capacitance whose two samples stay within a charge in electrons
+proc sizing::least_hold {kelvin through electrons} {
+    variable boltzmann
+    variable charge
+    return [expr {2 * $boltzmann * $kelvin * ($through / ($electrons * $charge)) ** 2}]
+}
+
 # Noise of the hold capacitor Cs sharing its charge with a bus line Cb:
 # kT Cs / (Cb (Cs + Cb)) on each of the two lines.
 proc sizing::mux_charge {kelvin hold bus through} {

@@ -71,6 +71,7 @@ proc sizing::sizes_file {} {
 
 proc sizing::report {study command} {
     variable targets
+    variable passive_sides
     variable units
     variable counts
     variable resistances
@@ -199,6 +200,15 @@ samples 9 us apart and referred through Cf. The others are kT/C terms." ""
             [format %.0f [dict get $study figures noise_total $name]]]
     }
     lappend text [table {Condition "OTA white" "OTA flicker" "Hold kT/C" "Bus kT/C" "MUX switch" Total} $rows] ""
+    set rows {}
+    foreach name [target_conditions $conditions budget] {
+        lappend rows [list $name [format %.2f [expr {[dict get $study passives $name hold_capacitor] * 1e12}]] \
+            [format %.2f [expr {[dict get $details $name hold_least] * 1e12}]]]
+    }
+    lappend text "The hold capacitor is one cap_mim_m3_1 of [dict get $passive_sides hold] um a side.\
+The least capacitance column gives the hold capacitance whose two samples stay within\
+the plan's [format %g [dict get $targets hold_noise limit]] e through Cf at that condition." ""
+    lappend text [table {Condition "Hold capacitor (pF)" "Least capacitance (pF)"} $rows] ""
 
     lappend text "Current budget" "--------------" ""
     set rows {}

@@ -162,6 +162,8 @@ proc sizing::study {conditions} {
             mux [mux_charge $kelvin $hold $bus_capacitance $feedback]]
         dict set details $name noise $terms
         dict set figures noise_total $name [root_sum [dict values $terms]]
+        dict set figures hold_noise $name [dict get $terms hold]
+        dict set details $name hold_least [least_hold $kelvin $feedback [dict get $targets hold_noise limit]]
         dict set details $name supply [figure $op supply_current $name]
         dict set details $name fold [figure $op fold_level $name]
         dict set details $name top [figure $op top_level $name]

@@ -32,6 +32,8 @@ namespace eval sizing {
             about "the same by slewing, closed-loop pole and slow mode"}
         mirror_error {limit 1.0 sense max unit % scale 1 where all
             about "3 sigma ratio error of the sink and tail mirrors"}
+        hold_noise {limit 580 sense max unit e scale 1 where budget
+            about "kT/C of the two hold samples through Cf"}
         noise_total {limit 1500 sense max unit e scale 1 where budget
             about "equivalent input noise of the budget's terms"}
     }
