@@ -183,6 +183,16 @@ proc sizing::nodeset {condition inputs output} {
     return ".nodeset [join $lines { }]"
 }
 
+# A pair that steers more current into a folding node than its sink takes
+# lifts the node to the tail and cuts the output stage off. Starting the
+# solution there shows whether that second state exists.
+proc sizing::latch_nodeset {condition} {
+    set vdd [dict get $condition vdd]
+    set levels [list out 1.9 xota.fold_a [expr {$vdd - 0.2}] xota.tail [expr {$vdd - 0.2}] \
+        xota.mirror [expr {$vdd - 0.3}] xota.fold_b 0.9]
+    return ".nodeset [join [lmap {node level} $levels {format "v(%s)=%s" $node $level}] { }]"
+}
+
 proc sizing::repeat {count line} {
     set lines {}
     for {set index 0} {$index < $count} {incr index} {
@@ -239,6 +249,9 @@ proc sizing::ota_decks {conditions passives} {
                 @level@ $level @load@ $load_capacitance \
                 @nodeset@ [nodeset $condition [list inm $vref servo $vref] $level]]]
         }
+        dict set decks ota_start_$name [deck ota_start [list @header@ $header \
+            @netlist@ $netlist @reference@ $reference_current @vref@ $vref \
+            @nodeset@ [latch_nodeset $condition]]]
         lassign $slew_levels low high
         dict set decks ota_slew_$name [deck ota_slew [list @header@ $header @netlist@ $netlist \
             @reference@ $reference_current @load@ $load_capacitance @low@ $low @high@ $high \

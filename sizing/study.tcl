@@ -56,11 +56,12 @@ proc sizing::ota_results {conditions passives folders} {
             error "no gain run at the noise level $noise_level V"
         }
         set slew [log_figures $folders ota_slew_$name]
+        set start [figure [log_figures $folders ota_start_$name] start_offset ota_start_$name]
         set spectrum [read_table [file join [dict get $folders integrator_noise_$name] noise.txt]]
         set feedback [expr {$feedback_units * [dict get $passives $name feedback_unit]}]
         lassign [refer_spectrum $spectrum $feedback $sample_spacing] white flicker density
         dict set results $name [dict create gains $gains ugfs $ugfs margins $margins \
-            offsets $offsets op $op \
+            offsets $offsets op $op start [expr {abs($start)}] \
             slew_up [figure $slew slew_up ota_slew_$name] \
             slew_down [figure $slew slew_down ota_slew_$name] \
             white_e $white flicker_e $flicker white_density $density feedback $feedback]
@@ -115,6 +116,7 @@ proc sizing::study {conditions} {
         dict set figures pair_gm $name $pair_gm
         dict set figures ota_current $name [expr {[dict get $counts tail] * [figure $op tail_current $name]
             + 2 * [dict get $counts source_p] * [figure $op source_current $name]}]
+        dict set figures start $name [dict get $result start]
         dict set figures slew_up $name [dict get $result slew_up]
         dict set figures slew_down $name [dict get $result slew_down]
         dict set figures white_noise $name [dict get $result white_density]

@@ -6,6 +6,8 @@ namespace eval sizing {
             about "input pair gm at ss and 85 C"}
         ota_current {limit 170e-6 sense max unit uA scale 1e6 where all
             about "OTA supply current, bias branches apart"}
+        start {limit 0.01 sense max unit mV scale 1e3 where all
+            about "output off VREF in unity feedback, solved from the latched state"}
         slew_up {limit 2.5 sense min unit V/us scale 1 where all
             about "slew rate up into 7 pF"}
         slew_down {limit 2.5 sense min unit V/us scale 1 where all

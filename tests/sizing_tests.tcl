@@ -3,8 +3,10 @@ source sizing/run.tcl
 set sizing::root sizing
 source sizing/devices.tcl
 source sizing/budget.tcl
+source sizing/choices.tcl
 source sizing/ota.tcl
 source sizing/targets.tcl
+source sizing/study.tcl
 
 set folder build/tests/sizing
 file delete -force $folder
@@ -123,7 +125,7 @@ test sizing-targets-at {every target passes a figure at its limit} {
 
 test sizing-targets-count {every target of the plan is judged above} {
     dict size $sizing::targets
-} {17}
+} {18}
 
 # Every target at its limit in each of its conditions, with some values
 # replaced; returns the verdict, value and condition of the targets named.
@@ -356,4 +358,41 @@ test sizing-mirror-error-swapped {the same with reference and output swapped} {
 } {1}
 
 file mkdir build/tests
+# the latched state
+
+# Starting offsets of the start deck at every condition, for the counts
+# given; the chosen counts come back afterwards.
+proc start_offsets {counts} {
+    global conditions
+    set chosen $sizing::counts
+    set sizing::counts [dict merge $chosen $counts]
+    set decks [dict create]
+    foreach condition $conditions {
+        dict set decks start_[dict get $condition name] [sizing::deck ota_start [list \
+            @header@ [sizing::header $condition] @netlist@ [sizing::ota_netlist] \
+            @reference@ $sizing::reference_current @vref@ $sizing::vref \
+            @nodeset@ [sizing::latch_nodeset $condition]]]
+    }
+    set sizing::counts $chosen
+    set folders [sizing::run_decks $decks]
+    set offsets {}
+    foreach condition $conditions {
+        set run start_[dict get $condition name]
+        lappend offsets [dict get [sizing::log_figures $folders $run] start_offset]
+    }
+    return $offsets
+}
+
+proc latched {offsets} {
+    llength [lmap offset $offsets {if {abs($offset) <= 0.01} continue; set offset}]
+}
+
+test sizing-latch-sinks-short {sinks of 60 uA under an 80 uA tail keep a latched state} {
+    expr {[latched [start_offsets {tail 16 sink 12 cascode_n 4 cascode_p 8 source_p 8}]] > 0}
+} {1}
+
+test sizing-latch-chosen {the chosen sinks, above the tail, leave it at every condition} {
+    latched [start_offsets {}]
+} {0}
+
 finish sizing_tests
