@@ -70,6 +70,7 @@ proc sizing::sizes_file {} {
 }
 
 proc sizing::report {study command} {
+    variable table_lengths
     variable targets
     variable passive_sides
     variable units
@@ -115,6 +116,36 @@ gates come from replicas of the cascode fingers on\
 [dict get $resistances fold] kOhm and [dict get $resistances top] kOhm of res_xhigh_po,\
 so the folding nodes and the tops of the PMOS sources follow the resistor corner\
 together with the degeneration." ""
+
+    lappend text "Device tables" "-------------" ""
+    lappend text "The device runs sweep one finger of 10 um at each length, with the drain at\
+half the supply. The table gives gm/Id, the intrinsic gain gm/gds, vdsat, the\
+thermal factor gamma (white drain noise over 4 k T gm) and the flicker\
+coefficient (gate-referred density at 1 Hz times W L, in 1e-12 V^2 um^2) at two\
+current densities, at tt and 27 C and at ss and 85 C, both at 3.0 V. The full\
+tables are in ``build/sizing/device_tables.csv``." ""
+    set rows {}
+    foreach type {n p} {
+        foreach length $table_lengths {
+            foreach density {0.03 0.3} {
+                set row [list ${type}fet_g5v0d10v5 $length $density]
+                foreach name {tt_3.0 ss_hot_3.0} {
+                    set table [dict get $study tables $type $name $length]
+                    if {[catch {at_density $table $density} point]
+                            || [catch {at_density [noise_rows $table] $density} noisy]} {
+                        lappend row "outside the sweep" "" "" "" ""
+                        continue
+                    }
+                    lappend row [format %.1f [dict get $point gmid]] [format %.0f [dict get $point gain]] \
+                        [format %.3f [dict get $point vdsat]] [format %.2f [dict get $noisy gamma]] \
+                        [format %.0f [expr {[dict get $noisy flicker] * 1e12}]]
+                }
+                lappend rows $row
+            }
+        }
+    }
+    lappend text [table {Device "L (um)" "uA/um" "gm/Id tt" "Gain tt" "vdsat tt" "Gamma tt" "Flicker tt"
+        "gm/Id ss hot" "Gain ss hot" "vdsat ss hot" "Gamma ss hot" "Flicker ss hot"} $rows] ""
 
     lappend text "Targets" "-------" ""
     lappend text "Each figure is the worst over the conditions where the plan judges it." ""
@@ -276,4 +307,21 @@ count column gives the reference fingers that bring the error within 1%." ""
 the largest that the switch releases when it opens." ""
     lappend text [table {Switch NMOS PMOS "Limit (Ohm)" "Worst (Ohm)" Where "Charge (fC)" Verdict} $rows] ""
     return "[join $text \n]\n"
+}
+
+proc sizing::table_file {tables} {
+    set keys {type condition length width gate current density gmid gain vdsat gamma flicker}
+    set lines [list [join $keys ,]]
+    dict for {type by_condition} $tables {
+        dict for {condition by_length} $by_condition {
+            dict for {length rows} $by_length {
+                foreach row $rows {
+                    lappend lines [join [lmap key $keys {
+                        expr {[dict exists $row $key] ? [dict get $row $key] : ""}
+                    }] ,]
+                }
+            }
+        }
+    }
+    return "[join $lines \n]\n"
 }

@@ -19,6 +19,7 @@ set sizing::jobs [dict get $options -jobs]
 set conditions [sizing::conditions signoff/column.limits.toml]
 set study [sizing::study $conditions]
 sizing::write_file [dict get $options -sizes] [sizing::sizes_file]
+sizing::write_file [file join $sizing::build device_tables.csv] [sizing::table_file [dict get $study tables]]
 sizing::write_file [dict get $options -doc] [sizing::report $study "make sizing"]
 
 dict for {name verdict} [dict get $study verdicts] {
