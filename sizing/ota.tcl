@@ -24,9 +24,12 @@ proc sizing::fingers {name count unit drain gate source body} {
 # res_xhigh_po lengths for a resistance in kOhm at tt, scaled from the
 # passives run's reference resistor; the model's effective length is 0.0592 um short
 proc sizing::resistor_length {kohm} {
-    variable reference_resistor
-    lassign $reference_resistor length ohm
-    return [format %.3f [expr {0.0592 + ($length - 0.0592) * $kohm * 1e3 / $ohm}]]
+    variable reference_length
+    variable reference_ohm
+    if {![info exists reference_ohm]} {
+        error "no reference resistance yet; run the passives first"
+    }
+    return [format %.3f [expr {0.0592 + ($reference_length - 0.0592) * $kohm * 1e3 / $reference_ohm}]]
 }
 
 proc sizing::resistors {name count kind from to} {
@@ -103,7 +106,7 @@ proc sizing::ota_netlist {{tail_share 1}} {
 
 # passive devices, scaled from their tt values
 namespace eval sizing {
-    variable reference_resistor {20.3 30025}
+    variable reference_length 20.3
     variable passive_sides {feedback 15.66 injection 2 hold 44.57}
     variable injection_units 255
     variable feedback_units 4
@@ -111,13 +114,13 @@ namespace eval sizing {
 
 proc sizing::passive_decks {conditions} {
     variable resistor_width
-    variable reference_resistor
+    variable reference_length
     variable passive_sides
     set decks [dict create]
     foreach condition $conditions {
         dict set decks passives_[dict get $condition name] [deck passives [list \
             @header@ [header $condition] @rwidth@ $resistor_width \
-            @rlength@ [lindex $reference_resistor 0] \
+            @rlength@ $reference_length \
             @feedback_side@ [dict get $passive_sides feedback] \
             @injection_side@ [dict get $passive_sides injection] \
             @hold_side@ [dict get $passive_sides hold]]]
@@ -145,15 +148,25 @@ proc sizing::passive_results {conditions folders} {
     return $results
 }
 
-# the corner's resistance over its value at 27 C on the typical models
-proc sizing::resistor_factor {conditions passives name} {
+proc sizing::typical_resistance {conditions passives} {
     foreach condition $conditions {
         if {[dict get $condition process] eq "tt" && [dict get $condition temp] == 27} {
-            set typical [dict get $passives [dict get $condition name] resistance]
-            return [expr {[dict get $passives $name resistance] / $typical}]
+            return [dict get $passives [dict get $condition name] resistance]
         }
     }
     error "no tt condition at 27 C"
+}
+
+# the corner's resistance over its value at 27 C on the typical models
+proc sizing::resistor_factor {conditions passives name} {
+    return [expr {[dict get $passives $name resistance] / [typical_resistance $conditions $passives]}]
+}
+
+proc sizing::passives {conditions} {
+    variable reference_ohm
+    set passives [passive_results $conditions [run_decks [passive_decks $conditions]]]
+    set reference_ohm [typical_resistance $conditions $passives]
+    return $passives
 }
 
 namespace eval sizing {

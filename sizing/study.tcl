@@ -96,8 +96,7 @@ proc sizing::study {conditions} {
     variable reference_current
     variable targets
 
-    set passive_folders [run_decks [passive_decks $conditions]]
-    set passives [passive_results $conditions $passive_folders]
+    set passives [passives $conditions]
     set switches [switch_choices]
     set decks [dict merge [device_decks $conditions] [ota_decks $conditions $passives] \
         [switch_decks $conditions $switches]]

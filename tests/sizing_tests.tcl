@@ -364,6 +364,7 @@ file mkdir build/tests
 # given; the chosen counts come back afterwards.
 proc start_offsets {counts} {
     global conditions
+    sizing::passives $conditions
     set chosen $sizing::counts
     set sizing::counts [dict merge $chosen $counts]
     set decks [dict create]
