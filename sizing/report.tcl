@@ -281,7 +281,8 @@ tail_quarter fault would not fail that row." ""
     lappend text "Mirrors" "-------" ""
     lappend text "The 3 sigma ratio error of each mirror from the kit's threshold mismatch,\
 with the gm/Id of a finger (degenerated for the sinks). The least reference\
-count column gives the reference fingers that bring the error within 1%." ""
+count column gives the reference fingers that bring the error within 1%, and 0\
+where no count up to 64 does." ""
     set rows {}
     foreach condition $conditions {
         set name [dict get $condition name]
