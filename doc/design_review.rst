@@ -4,11 +4,12 @@ Design review table
 
 This document holds the findings of *Design review of the channel plan*, with
 the fixes that *Column readout channel and layout primitives* now carries,
-including the review's later findings 13 to 24. Every row names the
-bench, spec row, run or check that covers it, marked "planned" where that part
-is not built yet, and the row of ``signoff/pending`` that keeps it open. Only
-the layout primitives (differential pair, cascode mirror, capacitor array,
-transmission gate and guard rings) exist so far, so most covering tests are
+including the review's later findings 13 to 24 and findings 25 to 29 of the
+integrator's sizing study. Every row names the bench, spec row, run or check
+that covers it, marked "planned" where that part is not built yet, and the row
+of ``signoff/pending`` that keeps it open. Only the layout primitives
+(differential pair, cascode mirror, capacitor array, transmission gate and
+guard rings) and the sizing study exist so far, so most covering tests are
 planned.
 
 Findings of the review
@@ -51,10 +52,12 @@ The fix column ends with the sections of the plan that carry the fix.
        and the NMOS sinks are long and degenerated against flicker noise.
        Bus sampling is part of the budget, which now totals about 1170 e
        (*Integrator*, *Budgets*).
-     - Noise referral of the sizing script (planned), noise bench (planned)
-       and its mismatch row noise_mc (planned). Open under
-       ``unbuilt:study:sizing``, ``column:spec:noise`` and
-       ``column:spec:noise_mc``.
+     - The noise budget of the sizing study (``make sizing`` at d6a8c2f) gives 1418 e at ff and
+       85 °C and 1256 e at tt and 27 °C, with 1038 e of OTA white noise and
+       374 e of flicker at ff and 85 °C (``doc/sizing.rst``). The study's
+       white density is 10.6 nV/√Hz, so the 10 nV/√Hz of this fix is missed
+       (finding 28). The noise bench and noise_mc are planned, open under
+       ``column:spec:noise`` and ``column:spec:noise_mc``.
    * - 3
      - A .noise analysis through a conducting nfet_g5v0d10v5 switch returns
        NaN or reads about 10% low. At a VREF of 0.5 V a transmission gate
@@ -109,8 +112,11 @@ The fix column ends with the sections of the plan that carry the fix.
        output and at least 60 dB at both ends of the range. Over the swing
        this leaves about 0.02% of linearity error (*Integrator*,
        *Budgets*).
-     - OTA gain sweep in the sizing study (planned) and the linearity bench
-       (planned). Open under ``unbuilt:study:sizing`` and
+     - The gain sweep of the sizing study (``make sizing`` at d6a8c2f) at every condition. At ss
+       and VDD 3.0 V the sized OTA gives 56.8 dB at 0.5 V and 75.4 dB at
+       0.7 V at 85 °C, short of the profile at both, and integrating the
+       profile over 11 outputs gives at most 0.036% of linearity error
+       (``doc/sizing.rst``). The linearity bench is planned, open under
        ``column:spec:linearity``.
    * - 8
      - A dark row returns 405 fC in steady operation and 800 fC on the first
@@ -167,13 +173,12 @@ The fix column ends with the sections of the plan that carry the fix.
      - The input pair works in weak or moderate inversion with a gm/Id of at
        least 20 V⁻¹, so gm follows the tail current. The design is not made
        weaker to let the fault fail (*Integrator*, *Budgets*).
-     - The tail_quarter fault, which must fail spec row settling (planned).
-       Open under ``unbuilt:fault:tail_quarter`` and
-       ``column:spec:settling``. The reference input pair at 30 µA a side
-       reaches a gm/Id of 19.4 V⁻¹ at tt and 27 °C in
-       ``tests/cases/pair_offset_check.sp``, just short of the target, so the
-       sizing study (``unbuilt:study:sizing``) has to show whether the target
-       holds for this device at 85 °C.
+     - The settling transient of the sizing study (``make sizing`` at d6a8c2f) with the tail cut
+       to a quarter settles in 4.29 µs at ss, -20 °C, Cin 30 pF and 25 kΩ,
+       inside the 5 µs of the row, against 1.92 µs for the sized tail. At
+       these sizes the planned fault would therefore pass the settling row
+       (finding 29). The fault entry is planned, open under
+       ``unbuilt:fault:tail_quarter`` and ``column:spec:settling``.
 
 Later findings
 ==============
@@ -246,11 +251,11 @@ planned and the fix is the rule that the part must follow.
        gm/Id that the device gives, which takes a tail of 55 µA to 62 µA. The
        OTA's budget rises to 170 µA and the channel's to 250 µA, against
        300 µA (*Integrator*, *Budgets*).
-     - Device tables of the sizing study (planned) and spec row current
-       (planned). Open under ``unbuilt:study:sizing`` and
-       ``column:spec:current``. The reference input_pair gives 581 µS at
-       30 µA a side, tt and 27 °C, in the second route of the pair bench
-       (``tests/cases/pair_offset_check.sp``).
+     - The device tables of the sizing study (``make sizing`` at d6a8c2f). At 35 µA a side the
+       tables ask for 21 fingers of 10 µm by 1 µm on each side for 500 µS
+       at ss and 85 °C, and the chosen 24 fingers give a gm/Id of
+       14.7 V⁻¹ there. The transistor-level OTA gives 513 µS at that corner.
+       Spec row current is planned, open under ``column:spec:current``.
    * - 18
      - The first folding sinks, 16 one-finger devices of 8 µm by 2 µm at
        40 µA, had 470 µS to 554 µS of gm, about the pair's, so with the
@@ -261,15 +266,13 @@ planned and the fix is the rule that the part must follow.
        the pair's, and degenerated where the 0.5 V output floor allows. The
        noise row still closes at 12.5 nV/√Hz, about 1310 e, so this is
        margin rather than a lost row (*Integrator*).
-     - Noise split of the sizing study, the OTA's noise figure and the noise
-       bench (all planned). Open under ``unbuilt:study:sizing`` and
-       ``column:spec:noise``. The fold_mirror of this release does not
-       follow the fix yet. To stay in saturation with its outputs down to
-       0.35 V it runs its mirror devices at a gm/Id of about 10.6 V⁻¹, so
-       each output of 40 µA has about 425 µS of gm at tt and 27 °C and
-       366 µS at 85 °C, from an operating point of
-       ``tests/cases/mirror_ratio_check.sp``. The sizing study has to choose
-       between this floor and the sinks' gm.
+     - The operating points of the sizing study (``make sizing`` at d6a8c2f). The sinks are
+       degenerated by 20 kΩ a finger, but with 0.26 V to 0.35 V at the
+       folding nodes their degenerated gm is still 0.81 of the pair's at ff
+       and 85 °C, against the study's reading of "well under half" as 0.4
+       (finding 28). The OTA's noise figure and the noise bench are planned,
+       open under ``column:spec:noise``. The fold_mirror of this release
+       does not follow the study's sizes yet.
    * - 19
      - The mirror ratio rows ran without mismatch. With 30 seeds at 27 °C the
        fold mirror's outputs were off by 2.4% at 1σ, worst -7.4%, and the
@@ -326,10 +329,13 @@ planned and the fix is the rule that the part must follow.
        slow mode at 4.2 µs in all (*Integrator*, *Budgets*).
      - LVS of feedback_bank, whose schematic has select switches on both
        plates of every bit, and spec row hold_switch_ron, whose limit of a
-       tenth of 25 kΩ keeps the slow mode within 10%. The settling bench at
-       ss cold and the tail_quarter fault at the same setting are planned.
-       Open under ``column:spec:settling`` and
-       ``unbuilt:fault:tail_quarter``.
+       tenth of 25 kΩ keeps the slow mode within 10%. The sizing study
+       (``make sizing`` at d6a8c2f) estimates 1.57 µs at ss, -20 °C, Cin 30 pF and 25 kΩ, with
+       the slow mode starting at 45% of the step and taking 1.43 µs to
+       0.1%, and its transistor-level transient settles the output and the
+       AFT hold capacitor in 1.92 µs. The settling bench and the
+       tail_quarter fault are planned, open under ``column:spec:settling``
+       and ``unbuilt:fault:tail_quarter``.
    * - 23
      - The noise budget took the hold resistor at its cold value with hot
        kT, and counted 1.2 pF for the injection bank, while the kit's
@@ -346,9 +352,11 @@ planned and the fix is the rule that the part must follow.
        extracted injection_bank, at every corner and both supplies. The
        injection bench's own measure of the bank's load on the summing node
        gives 2.52 pF at ff to 3.47 pF at ss, above the plan's 2.9 pF at
-       capacitor high (``doc/primitives.rst``). The noise bench at ff hot
-       and the sizing study's noise split are planned. Open under
-       ``column:spec:noise`` and ``unbuilt:study:sizing``.
+       capacitor high (``doc/primitives.rst``). The noise split of the
+       sizing study (``make sizing`` at d6a8c2f) puts 255 units of the kit's 2 µm MIM capacitor on
+       the summing node and takes the budget at ff and 85 °C, with the hold
+       resistor at its low corner. The noise bench at ff hot is planned,
+       open under ``column:spec:noise``.
    * - 24
      - Each sign-off run is one sample and keeps its mismatch, so a bisection
        over 8 code bits at every corner and sample would add about 33 CPU
@@ -360,6 +368,85 @@ planned and the fix is the rule that the part must follow.
      - CI time on two cores, recorded in ``doc/ci.rst`` with each bench, and
        the corner rows' code check on the row bench (planned). Open under
        ``column:spec:offset``.
+
+Findings of the sizing study
+============================
+
+Findings 25 to 29 come from the runs of the sizing study (``make sizing`` at d6a8c2f), whose
+figures are in ``doc/sizing.rst``. No limit or target was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covering test
+   * - 25
+     - With sinks of 60 µA under a tail of 80 µA, a fully steered pair
+       lifts its folding node to the tail and the output stage turns off.
+       The OTA in unity feedback at VREF then has a second operating point,
+       2.33 V off its input at ss, -20 °C and 3.3 V.
+     - Serious
+     - Each sink carries 80 µA against a tail of 70 µA, so the OTA's current
+       is twice a sink's, 160 µA.
+     - Target start of the sizing study, which solves the OTA in unity
+       feedback from the latched state at every condition, and the tests
+       sizing-latch-sinks-short and sizing-latch-chosen in
+       ``tests/sizing_tests.tcl``.
+   * - 26
+     - pfet_g5v0d10v5 cascodes of 1.5 µm or 2 µm length carry an
+       impact-ionisation substrate current. With 2 µm it is about 76 nA a
+       finger at 1.6 V, ff and -20 °C, the OTA's output resistance falls to
+       0.76 MΩ and its gain at 1.5 V of output to 54 dB. With 1.5 µm the
+       gain at 0.5 V of output falls to 43 dB at ff and 85 °C. Lengths of
+       1 µm and 4 µm show no such current. These came from runs of the
+       study's gain deck with the cascode length changed, which are not
+       kept.
+     - Serious
+     - The PMOS cascodes are 1 µm long.
+     - The gain profile of the sizing study at every condition and output
+       level.
+   * - 27
+     - The plan has res_xhigh_po fall by about 15% from 27 °C to 85 °C and
+       rise by about 12% at -20 °C. The kit's model gives 34.51 kΩ at 85 °C
+       and 34.52 kΩ at -20 °C for the same resistor at ss, so only the
+       resistor corner moves the hold bandwidth in simulation.
+     - Moderate
+     - None in the design. The noise budget stays at ff and 85 °C, where the
+       resistor corner is low, and settling at ss and -20 °C.
+     - The passives run of the sizing study at every condition.
+   * - 28
+     - With the sinks carrying more than the tail and 0.26 V to 0.35 V at the
+       folding nodes, the degenerated sinks give more white noise than the
+       pair. The OTA's input-referred white noise is 10.6 nV/√Hz at ff and
+       85 °C against 8 nV/√Hz, and its degenerated sink gm is 0.81 of the
+       pair's. The budget still totals 1418 e against 1500 e.
+     - Moderate
+     - Open. Sinks that carry less than the tail need another guard against
+       the state of finding 25, and more degeneration needs headroom that
+       the 0.5 V output floor does not leave.
+     - Targets white_noise, sink_ratio and noise_total of the sizing study.
+       The noise row and its bench are planned, open under
+       ``column:spec:noise``.
+   * - 29
+     - With the tail cut to a quarter, the sized integrator settles in
+       4.29 µs at ss, -20 °C, Cin 30 pF and 25 kΩ, inside the 5 µs of the
+       settling row, so the planned tail_quarter fault would pass that row.
+     - Moderate
+     - Open for the integrator's issue. The design is not made weaker so
+       that the fault fails.
+     - The settling transients of the sizing study. Open under
+       ``unbuilt:fault:tail_quarter``.
+
+The study also leaves three targets of the plan unmet at these sizes. The
+gain profile misses 80 dB at 0.7 V and 2.3 V and 60 dB at 0.5 V at ss and
+85 °C. The 3 sigma ratio error of the OTA's tail mirror is 2.9% to 3.7%,
+and of its sink mirror 1.3% to 1.8%, against 1%, because each mirror has
+one reference finger at the 5 µA of the channel's IBIAS. The page lists each
+with its best figure.
 
 Open and clear items
 ====================
