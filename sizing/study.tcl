@@ -70,6 +70,33 @@ proc sizing::ota_results {conditions passives folders} {
     return $results
 }
 
+# The least gain inside 0.7 V to 2.3 V and at the two ends, and the least
+# unity-gain frequency and phase margin, over the output levels.
+proc sizing::profile_figures {levels result} {
+    set middle {}
+    set ends {}
+    foreach level $levels gain [dict get $result gains] {
+        if {$level < 0.6 || $level > 2.4} {
+            lappend ends $gain
+        } else {
+            lappend middle $gain
+        }
+    }
+    if {[llength $middle] == 0 || [llength $ends] == 0} {
+        error "the output levels reach neither the middle nor the ends of the range"
+    }
+    return [dict create gain_middle [tcl::mathfunc::min {*}$middle] \
+        gain_ends [tcl::mathfunc::min {*}$ends] \
+        ugf [tcl::mathfunc::min {*}[dict get $result ugfs]] \
+        phase_margin [tcl::mathfunc::min {*}[dict get $result margins]]]
+}
+
+# the later of the integrator output and the AFT hold capacitor
+proc sizing::settled {rows step_time swing} {
+    return [expr {max([settle_time $rows v(out) $step_time $swing],
+        [settle_time $rows v(hold) $step_time $swing])}]
+}
+
 proc sizing::summing_node {cin passives name op} {
     variable feedback_units
     variable injection_units
@@ -119,19 +146,9 @@ proc sizing::study {conditions} {
         dict set figures slew_up $name [dict get $result slew_up]
         dict set figures slew_down $name [dict get $result slew_down]
         dict set figures white_noise $name [dict get $result white_density]
-        set middle {}
-        set ends {}
-        foreach level $output_levels gain [dict get $result gains] {
-            if {$level < 0.6 || $level > 2.4} {
-                lappend ends $gain
-            } else {
-                lappend middle $gain
-            }
+        dict for {key value} [profile_figures $output_levels $result] {
+            dict set figures $key $name $value
         }
-        dict set figures gain_middle $name [tcl::mathfunc::min {*}$middle]
-        dict set figures gain_ends $name [tcl::mathfunc::min {*}$ends]
-        dict set figures ugf $name [tcl::mathfunc::min {*}[dict get $result ugfs]]
-        dict set figures phase_margin $name [tcl::mathfunc::min {*}[dict get $result margins]]
         set resistance [expr {[dict get $resistances degeneration] * 1e3
             * [resistor_factor $conditions $passives $name]}]
         set sink_gm [figure $op sink_gm $name]
@@ -179,8 +196,7 @@ proc sizing::study {conditions} {
     set waveforms [dict create]
     foreach run [list settle_$settle_condition settle_quarter_$settle_condition] {
         set rows [read_table [file join [dict get $folders $run] settle.txt]]
-        dict set waveforms $run [expr {max([settle_time $rows v(out) 1e-6 $settle_swing],
-            [settle_time $rows v(hold) 1e-6 $settle_swing])}]
+        dict set waveforms $run [settled $rows 1e-6 $settle_swing]
     }
     dict set figures settling $settle_condition [dict get $waveforms settle_$settle_condition]
     set pair_gm [dict get $figures pair_gm $settle_condition]

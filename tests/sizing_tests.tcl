@@ -345,6 +345,46 @@ test sizing-settle-time {an exponential settles within one 2 ns sample of tau ln
     expr {abs($time - 100e-9 * log(1000)) <= 2e-9}
 } {1}
 
+# Two exponential steps of 1 V from 1 us, one on each column, with time
+# constants given in ns.
+proc two_columns {out hold} {
+    set rows {}
+    for {set sample 0} {$sample <= 6000} {incr sample} {
+        set time [expr {$sample * 2e-9}]
+        set after [expr {max(0.0, $time - 1e-6)}]
+        lappend rows [dict create time $time \
+            v(out) [expr {1.5 - exp(-$after / ($out * 1e-9))}] \
+            v(hold) [expr {1.5 - exp(-$after / ($hold * 1e-9))}]]
+    }
+    return $rows
+}
+
+test sizing-settled-hold-later {the hold capacitor settling later is taken} {
+    expr {abs([sizing::settled [two_columns 100 200] 1e-6 1.0] - 200e-9 * log(1000)) <= 2e-9}
+} {1}
+
+test sizing-settled-output-later {the output settling later is taken} {
+    expr {abs([sizing::settled [two_columns 200 100] 1e-6 1.0] - 200e-9 * log(1000)) <= 2e-9}
+} {1}
+
+# the gain profile's least figures
+
+set profile_levels {0.5 0.7 1.5 2.3 2.5}
+
+test sizing-profile-low-middle {the least middle gain at 2.3 V, the least end at 0.5 V} {
+    sizing::profile_figures $profile_levels {gains {61 85 90 79 70} ugfs {8e6 9e6 9.5e6 9.7e6 9.9e6}
+        margins {70 66 65 64 63}}
+} {gain_middle 79 gain_ends 61 ugf 8e6 phase_margin 63}
+
+test sizing-profile-swapped {the same figures in the opposite order} {
+    sizing::profile_figures $profile_levels {gains {70 79 90 85 61} ugfs {9.9e6 9.7e6 9.5e6 9e6 8e6}
+        margins {63 64 65 66 70}}
+} {gain_middle 79 gain_ends 61 ugf 8e6 phase_margin 63}
+
+test sizing-profile-no-ends {output levels that miss both ends} {
+    refusal {sizing::profile_figures {0.7 1.5 2.3} {gains {80 90 80} ugfs {1 2 3} margins {60 61 62}}}
+} {the output levels reach neither the middle nor the ends of the range}
+
 # mirror error
 
 # 3 x 10 /V x 5 mV um / sqrt(20 um^2) x sqrt(1/4 + 1/8) = 3 x 10 x 1.118 mV
