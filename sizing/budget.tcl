@@ -120,6 +120,9 @@ proc sizing::root_sum {values} {
 
 # The condition with the least or greatest figure; the first of equal ones.
 proc sizing::worst {figures sense} {
+    if {$sense ni {least greatest}} {
+        error "unknown sense $sense"
+    }
     if {[dict size $figures] == 0} {
         error "no figure to pick the worst of"
     }
@@ -133,9 +136,6 @@ proc sizing::worst {figures sense} {
                 || ($sense eq "greatest" && $value > [lindex $chosen 1])} {
             set chosen [list $name $value]
         }
-    }
-    if {$sense ni {least greatest}} {
-        error "unknown sense $sense"
     }
     return $chosen
 }

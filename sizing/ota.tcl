@@ -214,7 +214,7 @@ proc sizing::repeat {count line} {
     return [join $lines \n]
 }
 
-proc sizing::integrator_deck {condition passives subcircuit cin rhold level stimulus analysis} {
+proc sizing::integrator_deck {condition factor subcircuit cin rhold level stimulus analysis} {
     variable reference_current
     variable vref
     variable passive_sides
@@ -223,7 +223,6 @@ proc sizing::integrator_deck {condition passives subcircuit cin rhold level stim
     set feedback [dict get $passive_sides feedback]
     set injection [dict get $passive_sides injection]
     set hold [dict get $passive_sides hold]
-    set factor [resistor_factor [dict get $condition conditions] $passives [dict get $condition name]]
     return [deck integrator [list @header@ [header $condition] @netlist@ $subcircuit \
         @reference@ $reference_current @vref@ $vref @cin@ $cin @level@ $level \
         @rhold@ [expr {$rhold * $factor}] \
@@ -255,7 +254,7 @@ proc sizing::ota_decks {conditions passives} {
     foreach condition $conditions {
         set name [dict get $condition name]
         set header [header $condition]
-        dict set condition conditions $conditions
+        set factor [resistor_factor $conditions $passives $name]
         foreach level $output_levels {
             dict set decks ota_gain_${name}_$level [deck ota_gain [list @header@ $header \
                 @netlist@ $netlist @reference@ $reference_current @vref@ $vref \
@@ -271,7 +270,7 @@ proc sizing::ota_decks {conditions passives} {
             @rise_start@ [expr {$low + 0.2 * ($high - $low)}] \
             @rise_end@ [expr {$low + 0.8 * ($high - $low)}] \
             @nodeset@ [nodeset $condition {} $low]]]
-        dict set decks integrator_noise_$name [integrator_deck $condition $passives $netlist \
+        dict set decks integrator_noise_$name [integrator_deck $condition $factor $netlist \
             $noise_cin $noise_hold $noise_level "" \
             "noise v(hold) Vinp dec 20 1 1e9\nsetplot noise1\nwrdata noise.txt onoise_spectrum inoise_spectrum"]
         if {$name eq $settle_condition} {
@@ -279,9 +278,9 @@ proc sizing::ota_decks {conditions passives} {
             set step [expr {$settle_swing * $cf / $test_capacitance}]
             set stimulus "Ctest sum step $test_capacitance\nVstep step 0 pwl(0 0 1u 0 1.01u -$step)"
             set analysis "tran 2n 12u\nwrdata settle.txt v(out) v(hold)"
-            dict set decks settle_$name [integrator_deck $condition $passives $netlist \
+            dict set decks settle_$name [integrator_deck $condition $factor $netlist \
                 $settle_cin $settle_hold $settle_start $stimulus $analysis]
-            dict set decks settle_quarter_$name [integrator_deck $condition $passives \
+            dict set decks settle_quarter_$name [integrator_deck $condition $factor \
                 [ota_netlist 0.25] $settle_cin $settle_hold $settle_start $stimulus $analysis]
         }
     }

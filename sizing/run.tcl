@@ -273,21 +273,3 @@ proc sizing::read_table {path} {
     }
     return $rows
 }
-
-# linear interpolation of y at x over rows sorted either way in x
-proc sizing::interpolate {rows xname yname x} {
-    set previous {}
-    foreach row $rows {
-        if {$previous ne ""} {
-            set x0 [dict get $previous $xname]
-            set x1 [dict get $row $xname]
-            if {($x - $x0) * ($x - $x1) <= 0 && $x0 != $x1} {
-                set y0 [dict get $previous $yname]
-                set y1 [dict get $row $yname]
-                return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
-            }
-        }
-        set previous $row
-    }
-    error "$xname = $x lies outside the table"
-}

@@ -189,8 +189,8 @@ proc sizing::study {conditions} {
         dict set details $name sink_effective $sink_effective
     }
 
-    # settling at the slow, cold condition
-    set condition [condition $conditions $settle_condition]
+    # settling at the slow, cold condition, which the limits file must hold
+    condition $conditions $settle_condition
     set result [dict get $ota $settle_condition]
     set op [dict get $result op]
     set waveforms [dict create]

@@ -125,7 +125,10 @@ test switch-ron-operating-point {the swept on-resistance within 2% of V/I at 1 u
     dict set decks operating_point [join $lines \n]
     set folders [sizing::run_decks $decks]
     set rows [sizing::switch_table [file join [dict get $folders switch_hold_tt_3.3] ron.txt]]
-    set swept [sizing::interpolate $rows level ron 1.5]
+    set swept [lindex [lmap row $rows {
+        if {abs([dict get $row level] - 1.5) > 1e-6} continue
+        dict get $row ron
+    }] 0]
     set found [sizing::figures [sizing::read_file [file join [dict get $folders operating_point] run.log]]]
     set forced [sizing::figure $found ron_op operating_point]
     puts "on-resistance at 1.5 V, tt_3.3: swept $swept ohm, forced $forced ohm"
