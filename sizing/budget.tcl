@@ -251,3 +251,28 @@ proc sizing::reference_fingers {coefficient area output gmid limit} {
     }
     return 0
 }
+
+# The least pair fingers, up to 64, whose gm at half the tail current
+# reaches the limit, or 0. The current is in uA and the width in um.
+proc sizing::pair_fingers_needed {rows half width limit} {
+    for {set fingers 1} {$fingers <= 64} {incr fingers} {
+        set row [at_density $rows [expr {double($half) / ($fingers * $width)}]]
+        if {[dict get $row gmid] * $half * 1e-6 >= $limit} {
+            return $fingers
+        }
+    }
+    return 0
+}
+
+# the mirror with the greatest 3 sigma ratio error, as name and percent
+proc sizing::worse_mirror {errors} {
+    if {[dict size $errors] == 0} {
+        error "no mirror error to compare"
+    }
+    dict for {name value} $errors {
+        if {![number $value]} {
+            error "mirror error of $name is $value, which is no number"
+        }
+    }
+    return [worst $errors greatest]
+}

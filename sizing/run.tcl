@@ -68,6 +68,12 @@ proc sizing::corners {path} {
                 error "a corner of $path has no $key"
             }
         }
+        # ngspice runs a temperature it cannot read at 27 C with only a warning
+        foreach key {temp vdd} {
+            if {[dict exists $corner $key] && ![number [dict get $corner $key]]} {
+                error "corner [dict get $corner name] of $path has $key '[dict get $corner $key]', which is no number"
+            }
+        }
     }
     return $corners
 }

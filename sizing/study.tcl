@@ -164,7 +164,7 @@ proc sizing::study {conditions} {
         set tail_gmid [expr {[figure $op tail_gm $name] / [figure $op tail_current $name]}]
         set sink_error [mirror_error [mismatch_coefficient n] [unit_area sink] 1 [dict get $counts sink] $sink_gmid]
         set tail_error [mirror_error [mismatch_coefficient p] [unit_area pmos_unit] 1 [dict get $counts tail] $tail_gmid]
-        dict set figures mirror_error $name [expr {max($sink_error, $tail_error)}]
+        dict set figures mirror_error $name [lindex [worse_mirror [dict create sink $sink_error tail $tail_error]] 1]
         dict set details $name mirrors [dict create sink $sink_error tail $tail_error \
             sink_gmid $sink_gmid tail_gmid $tail_gmid \
             sink_reference [reference_fingers [mismatch_coefficient n] [unit_area sink] [dict get $counts sink] $sink_gmid 1.0] \
@@ -219,15 +219,7 @@ proc sizing::study {conditions} {
     set pair_unit [dict get $units pair]
     foreach name [target_conditions $conditions hot_slow] {
         set rows [dict get $tables p $name [dict get $pair_unit length]]
-        set needed 0
-        for {set fingers 1} {$fingers <= 64} {incr fingers} {
-            set density [expr {$half / ($fingers * [dict get $pair_unit width])}]
-            set row [at_density $rows $density]
-            if {[dict get $row gmid] * $half * 1e-6 >= [dict get $targets pair_gm limit]} {
-                set needed $fingers
-                break
-            }
-        }
+        set needed [pair_fingers_needed $rows $half [dict get $pair_unit width] [dict get $targets pair_gm limit]]
         dict set pair_needed $name [dict create fingers $needed \
             chosen_gmid [dict get [at_density $rows [expr {$half / ([dict get $counts pair] * [dict get $pair_unit width])}]] gmid]]
     }

@@ -397,6 +397,72 @@ test sizing-mirror-error-swapped {the same with reference and output swapped} {
     near [sizing::mirror_error 5e-3 20 8 4 10] 2.054 0.001
 } {1}
 
+# corners of the limits file
+
+test sizing-corners-good {the limits file reads five corners} {
+    llength [sizing::corners signoff/column.limits.toml]
+} {5}
+
+test sizing-corners-temp-word {a corner whose temperature is a word} {
+    refusal {sizing::corners tests/cases/sizing_corner_temp_word.toml}
+} {corner tt_hot of tests/cases/sizing_corner_temp_word.toml has temp 'hot', which is no number}
+
+test sizing-corners-temp-unit {a corner whose temperature carries a unit} {
+    refusal {sizing::corners tests/cases/sizing_corner_temp_unit.toml}
+} {corner tt of tests/cases/sizing_corner_temp_unit.toml has temp '27C', which is no number}
+
+test sizing-corners-vdd-word {a corner whose supply is a word} {
+    refusal {sizing::corners tests/cases/sizing_corner_vdd_word.toml}
+} {corner tt of tests/cases/sizing_corner_vdd_word.toml has vdd 'high', which is no number}
+
+# pair fingers
+
+# A table whose gm/Id falls as 30 - D with the density D in uA/um. With
+# 10 uA in fingers 1 um wide, D = 10 / n and gm = 300 uS - 100 uS / n,
+# so n = 1, 20, 21, 63, 64 and 65 give 200, 295, 295.24, 298.413,
+# 298.438 and 298.462 uS.
+proc falling_table {} {
+    lmap density {0.1 0.2 0.5 1 2 5 10 12} {dict create density $density gmid [expr {30.0 - $density}]}
+}
+
+test sizing-pair-fingers-one {a limit that one finger meets} {
+    sizing::pair_fingers_needed [falling_table] 10 1 150e-6
+} {1}
+
+test sizing-pair-fingers-middle {a limit between 20 and 21 fingers} {
+    sizing::pair_fingers_needed [falling_table] 10 1 295.1e-6
+} {21}
+
+test sizing-pair-fingers-last {a limit between 63 and 64 fingers} {
+    sizing::pair_fingers_needed [falling_table] 10 1 298.425e-6
+} {64}
+
+test sizing-pair-fingers-past {a limit between 64 and 65 fingers} {
+    sizing::pair_fingers_needed [falling_table] 10 1 298.45e-6
+} {0}
+
+# the worse mirror
+
+test sizing-worse-mirror-tail {the tail worse, in both orders} {
+    list [sizing::worse_mirror {sink 1.5 tail 3.2}] [sizing::worse_mirror {tail 3.2 sink 1.5}]
+} {{tail 3.2} {tail 3.2}}
+
+test sizing-worse-mirror-sink {the sink worse, in both orders} {
+    list [sizing::worse_mirror {sink 3.2 tail 1.5}] [sizing::worse_mirror {tail 1.5 sink 3.2}]
+} {{sink 3.2} {sink 3.2}}
+
+test sizing-worse-mirror-empty {no mirror at all} {
+    refusal {sizing::worse_mirror {}}
+} {no mirror error to compare}
+
+test sizing-worse-mirror-nan {a NaN mirror error} {
+    refusal {sizing::worse_mirror {sink 1.5 tail nan}}
+} {mirror error of tail is nan, which is no number}
+
+test sizing-worse-mirror-word {a word in place of a mirror error} {
+    refusal {sizing::worse_mirror {sink abc tail 3.2}}
+} {mirror error of sink is abc, which is no number}
+
 file mkdir build/tests
 # the latched state
 

@@ -1,0 +1,7 @@
+kind = "analog"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = "high"
+temp = 27
