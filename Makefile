@@ -7,7 +7,7 @@ COUPLING_CELLS := input_pair fold_mirror load_mirror
 
 SIZING_SOURCES := $(wildcard sizing/*.tcl sizing/decks/*.sp) signoff/column.limits.toml
 
-.PHONY: all layouts netlists signoff test own-tests coupling sizing sizing-check clean
+.PHONY: all layouts netlists signoff test own-tests coupling sizing sizing-check folding clean row-timing
 .DELETE_ON_ERROR:
 
 all: layouts signoff
@@ -32,12 +32,18 @@ coupling: $(COUPLING_CELLS:%=build/extracted/%.spice)
 	tclsh tests/coupling.tcl > build/tests/coupling.log 2>&1 || { cat build/tests/coupling.log; exit 1; }
 	@grep -E "^==== .* FAILED|largest|Total" build/tests/coupling.log || true
 
+BANK := build/extracted/injection_bank.spice
+
 # The study writes its page and the sizes file, both committed.
-sizing:
+sizing: $(BANK)
 	tclsh sizing/sizing.tcl
 
+# The comparison of folding schemes runs outside CI and writes its own page.
+folding: $(BANK)
+	tclsh sizing/folding.tcl
+
 # A fresh run into build/ must give the committed page and sizes file.
-sizing-check:
+sizing-check: $(BANK)
 	@mkdir -p build/tests
 	tclsh sizing/sizing.tcl -build build/sizing -doc build/sizing/sizing.rst -sizes build/sizing/sizes.spice \
 		> build/tests/sizing_check.log 2>&1 || { cat build/tests/sizing_check.log; exit 1; }
@@ -48,7 +54,7 @@ sizing-check:
 signoff: layouts netlists
 	signoff run signoff/column.toml
 
-own-tests: netlists layouts
+own-tests: netlists layouts $(BANK)
 	@mkdir -p build/tests
 	@rm -f build/tests/*.result build/tests/summary
 	tclsh tests/layout_check.tcl
@@ -79,3 +85,7 @@ test: own-tests check-layout signoff
 
 clean:
 	rm -rf build
+
+# CPU time of one row window at tt and ss hot, for the CI budget
+row-timing: $(BANK)
+	tclsh sizing/row_timing.tcl

@@ -3,6 +3,7 @@ namespace eval sizing {
     variable settle_tolerance 0.001
     variable bus_capacitance 2e-12
     variable wiring_capacitance 0.3e-12
+    variable buffer_noise 1.5
 }
 
 proc sizing::kelvin {condition} {
@@ -30,13 +31,6 @@ proc sizing::sampled_charge {kelvin capacitance through} {
     return [expr {sqrt(2) * [kt_over_c $kelvin $capacitance] * $through / $charge}]
 }
 
-# the least capacitance whose two samples stay within a charge in electrons
-proc sizing::least_hold {kelvin through electrons} {
-    variable boltzmann
-    variable charge
-    return [expr {2 * $boltzmann * $kelvin * ($through / ($electrons * $charge)) ** 2}]
-}
-
 # Noise of the hold capacitor Cs sharing its charge with a bus line Cb:
 # kT Cs / (Cb (Cs + Cb)) on each of the two lines.
 proc sizing::mux_charge {kelvin hold bus through} {
@@ -46,9 +40,11 @@ proc sizing::mux_charge {kelvin hold bus through} {
     return [expr {$volts * $through / $charge}]
 }
 
-# The bus line's kT/C reaches the output as Cb / (Cs + Cb) of itself.
+# The bus line's kT/C, with the precharge buffer's own noise of at most
+# 1.5 kT/Cb more, reaches the output as Cb / (Cs + Cb) of itself.
 proc sizing::bus_charge {kelvin hold bus through} {
-    return [expr {[sampled_charge $kelvin $bus $through] * $bus / ($hold + $bus)}]
+    variable buffer_noise
+    return [expr {sqrt(1 + $buffer_noise) * [sampled_charge $kelvin $bus $through] * $bus / ($hold + $bus)}]
 }
 
 # CDS takes the difference of two samples T apart, which weights the

@@ -7,26 +7,35 @@ namespace eval sizing {
     variable units {
         pair {type p width 10 length 1}
         pmos_unit {type p width 5 length 4}
-        sink {type n width 20 length 4}
+        sink {type n width 12 length 4}
+        guard {type n width 4 length 0.5}
         cascode_n {type n width 40 length 2}
         source_p {type p width 10 length 2}
         cascode_p {type p width 20 length 1}
     }
 
     # pair fingers on each side, tail fingers of pmos_unit, sink fingers on
-    # each side at 5 uA each, output-stage fingers on each side
+    # each side at 5 uA each, guard and output-stage fingers on each side.
+    # The sinks carry less than the tail, so each output branch carries
+    # only 15 uA and adds little noise.
     variable counts {
-        pair 24
-        tail 14
-        sink 16
-        cascode_n 9
-        source_p 18
-        cascode_p 18
+        pair 32
+        tail 20
+        sink 13
+        guard 1
+        cascode_n 3
+        source_p 3
+        cascode_p 3
     }
+
+    # The sinks' drains load the folding nodes with about 40 fF a finger,
+    # which sets the second pole, so a capacitor on the output holds the
+    # phase margin. Side of one cap_mim_m3_1 from the output to VSS, or 0.
+    variable compensation_side 44
 
     # res_xhigh_po of one width: each sink finger's degeneration, and the
     # drops under the cascode bias replicas that set the folding nodes and
     # the tops of the PMOS sources, so that both follow the resistor corner
     variable resistor_width 1.41
-    variable resistances {degeneration 20 fold 60 top 50}
+    variable resistances {degeneration 22 fold 52 top 50}
 }

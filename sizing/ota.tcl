@@ -32,14 +32,39 @@ proc sizing::resistor_length {kohm} {
     return [format %.3f [expr {0.0592 + ($reference_length - 0.0592) * $kohm * 1e3 / $reference_ohm}]]
 }
 
-proc sizing::resistors {name count kind from to} {
+proc sizing::resistors {name count kind from to noise} {
     variable resistor_width
     variable resistances
-    set length [resistor_length [dict get $resistances $kind]]
+    set kohm [dict get $resistances $kind]
+    set length [resistor_length $kohm]
     set lines {}
     for {set finger 0} {$finger < $count} {incr finger} {
         lappend lines "XR${name}_$finger $from $to vss sky130_fd_pr__res_xhigh_po W=$resistor_width L=$length"
+        if {$noise} {
+            lappend lines {*}[companion ${name}_$finger $from $to vss [expr {$kohm * 1e3}]]
+        }
     }
+    return $lines
+}
+
+# ngspice gives the kit's res_xhigh_po no thermal noise, because its body
+# is an expression of its own voltage. A plain resistor of the same value
+# on an open node drives 4kT/R across it through a transconductance of
+# 1/R, and its node rests at 0 V, so nothing changes at DC. The deck sets
+# resistor_factor, the corner's resistance over its typical value.
+proc sizing::companion {name from to reference ohms} {
+    return [list "Rcompanion_$name companion_$name $reference {$ohms * resistor_factor}" \
+        "Gcompanion_$name $from $to companion_$name $reference {1 / ($ohms * resistor_factor)}"]
+}
+
+# A sink finger, degenerated where the choices give it a resistor
+proc sizing::sinks {name count drain gate noise} {
+    variable resistances
+    if {[dict get $resistances degeneration] == 0} {
+        return [fingers $name $count sink $drain $gate vss vss]
+    }
+    set lines [fingers $name $count sink $drain $gate ${name}_source vss]
+    lappend lines {*}[resistors $name $count degeneration ${name}_source vss $noise]
     return $lines
 }
 
@@ -66,32 +91,45 @@ proc sizing::replicas {group} {
 
 # The folded-cascode OTA at the chosen sizes, with its bias from the 5 uA
 # that the chip's generator sinks from ibias. tail_share scales the tail
-# fingers, for the planted fault's estimate.
-proc sizing::ota_netlist {{tail_share 1}} {
+# fingers, for the planted fault. A netlist for .noise gives each resistor
+# its companion, which adds noise alone and is left out of the other decks.
+proc sizing::ota_netlist {{tail_share 1} {noise 0}} {
     variable counts
-    set tail [expr {int(round([dict get $counts tail] * $tail_share))}]
+    set tail [expr {[dict get $counts tail] * $tail_share}]
+    if {[dict get $counts tail] % 4 != 0} {
+        error "the tail has [dict get $counts tail] fingers, which is no multiple of four"
+    }
+    if {$tail != int($tail)} {
+        error "[dict get $counts tail] tail fingers give no whole number at a share of $tail_share"
+    }
+    set tail [expr {int($tail)}]
     set lines [list ".subckt ota inp inm out vdd vss ibias"]
     lappend lines "* bias"
     lappend lines {*}[fingers reference 1 pmos_unit ibias ibias vdd vdd]
     lappend lines {*}[fingers bias_sink 1 pmos_unit vbn ibias vdd vdd]
-    lappend lines {*}[fingers sink_reference 1 sink vbn vbn sink_reference_source vss]
-    lappend lines {*}[resistors sink_reference 1 degeneration sink_reference_source vss]
+    lappend lines {*}[sinks sink_reference 1 vbn vbn $noise]
     lappend lines {*}[fingers bias_cascode_n 1 pmos_unit vcn ibias vdd vdd]
     lappend lines {*}[fingers cascode_n_replica [replicas cascode_n] cascode_n vcn vcn fold_replica vss]
-    lappend lines {*}[resistors fold_replica 1 fold fold_replica vss]
-    lappend lines {*}[fingers bias_cascode_p 1 sink vcp vbn bias_cascode_p_source vss]
-    lappend lines {*}[resistors bias_cascode_p 1 degeneration bias_cascode_p_source vss]
+    lappend lines {*}[resistors fold_replica 1 fold fold_replica vss $noise]
+    lappend lines {*}[sinks bias_cascode_p 1 vcp vbn $noise]
     lappend lines {*}[fingers cascode_p_replica [replicas cascode_p] cascode_p vcp vcp top_replica vdd]
-    lappend lines {*}[resistors top_replica 1 top vdd top_replica]
+    lappend lines {*}[resistors top_replica 1 top vdd top_replica $noise]
     lappend lines "* input pair and tail"
     lappend lines {*}[fingers tail $tail pmos_unit tail ibias vdd vdd]
     lappend lines {*}[fingers pair_a [dict get $counts pair] pair fold_a inp tail tail]
     lappend lines {*}[fingers pair_b [dict get $counts pair] pair fold_b inm tail tail]
     lappend lines "* folding sinks"
     foreach side {a b} {
-        set count [dict get $counts sink]
-        lappend lines {*}[fingers sink_$side $count sink fold_$side vbn sink_source_$side vss]
-        lappend lines {*}[resistors sink_$side $count degeneration sink_source_$side vss]
+        lappend lines {*}[sinks sink_$side [dict get $counts sink] fold_$side vbn $noise]
+    }
+    # An NMOS diode on each folding node conducts only once a steered pair
+    # lifts its node well above the sink's level, and keeps the pair and the
+    # tail out of the state of finding 25.
+    if {[dict exists $counts guard] && [dict get $counts guard] > 0} {
+        lappend lines "* latch guards"
+        foreach side {a b} {
+            lappend lines {*}[fingers guard_$side [dict get $counts guard] guard fold_$side fold_$side vss vss]
+        }
     }
     lappend lines "* output stage"
     lappend lines {*}[fingers cascode_n_a [dict get $counts cascode_n] cascode_n mirror vcn fold_a vss]
@@ -100,6 +138,11 @@ proc sizing::ota_netlist {{tail_share 1}} {
     lappend lines {*}[fingers cascode_p_b [dict get $counts cascode_p] cascode_p out vcp top_b vdd]
     lappend lines {*}[fingers source_p_a [dict get $counts source_p] source_p top_a mirror vdd vdd]
     lappend lines {*}[fingers source_p_b [dict get $counts source_p] source_p top_b mirror vdd vdd]
+    variable compensation_side
+    if {$compensation_side > 0} {
+        lappend lines "* compensation" \
+            "XCcompensation out vss sky130_fd_pr__cap_mim_m3_1 W=$compensation_side L=$compensation_side"
+    }
     lappend lines ".ends ota"
     return [join $lines \n]
 }
@@ -107,8 +150,7 @@ proc sizing::ota_netlist {{tail_share 1}} {
 # passive devices, scaled from their tt values
 namespace eval sizing {
     variable reference_length 20.3
-    variable passive_sides {feedback 15.66 injection 2 hold 44.57}
-    variable injection_units 255
+    variable passive_sides {feedback 15.66 injection 2}
     variable feedback_units 4
 }
 
@@ -116,6 +158,19 @@ proc sizing::passive_decks {conditions} {
     variable resistor_width
     variable reference_length
     variable passive_sides
+    variable hold_options
+    variable bank_netlist
+    if {![file exists $bank_netlist]} {
+        error "no extracted injection bank at $bank_netlist"
+    }
+    set holds {}
+    set hold_lines {}
+    dict for {option hold} $hold_options {
+        set side [dict get $hold side]
+        lappend holds "Vhold_$option hold_$option 0 dc 0 ac 1" \
+            "XChold_$option hold_$option 0 sky130_fd_pr__cap_mim_m3_1 W=$side L=$side"
+        lappend hold_lines "let hold_$option = abs(imag(i(Vhold_$option))) / (2 * pi * 1e6)" "print hold_$option"
+    }
     set decks [dict create]
     foreach condition $conditions {
         dict set decks passives_[dict get $condition name] [deck passives [list \
@@ -123,12 +178,14 @@ proc sizing::passive_decks {conditions} {
             @rlength@ $reference_length \
             @feedback_side@ [dict get $passive_sides feedback] \
             @injection_side@ [dict get $passive_sides injection] \
-            @hold_side@ [dict get $passive_sides hold]]]
+            @holds@ [join $holds \n] @hold_lines@ [join $hold_lines \n] \
+            @bank@ [file normalize $bank_netlist]]]
     }
     return $decks
 }
 
 proc sizing::passive_results {conditions folders} {
+    variable hold_options
     set results [dict create]
     foreach condition $conditions {
         set name [dict get $condition name]
@@ -137,8 +194,11 @@ proc sizing::passive_results {conditions folders} {
             error "no run $run"
         }
         set found [figures [read_file [file join [dict get $folders $run] run.log]]]
-        foreach key {resistance feedback_unit injection_unit hold_capacitor} {
-            set value [figure $found $key $run]
+        # ngspice prints its vector names in lower case
+        set keys [concat {resistance feedback_unit injection_unit bank} \
+            [lmap option [dict keys $hold_options] {string cat hold_ $option}]]
+        foreach key $keys {
+            set value [figure $found [string tolower $key] $run]
             if {$value <= 0} {
                 error "$run printed $key = $value"
             }
@@ -162,6 +222,11 @@ proc sizing::resistor_factor {conditions passives name} {
     return [expr {[dict get $passives $name resistance] / [typical_resistance $conditions $passives]}]
 }
 
+# the kit's header with the resistor factor that the companions read
+proc sizing::ota_header {condition factor} {
+    return "[header $condition]\n.param resistor_factor=$factor"
+}
+
 proc sizing::passives {conditions} {
     variable reference_ohm
     set passives [passive_results $conditions [run_decks [passive_decks $conditions]]]
@@ -173,13 +238,19 @@ namespace eval sizing {
     variable slew_levels {0.6 1.4}
     variable noise_level 1.5
     variable noise_cin 10e-12
-    variable noise_hold 100e3
-    variable settle_condition ss_cold_3.0
     variable settle_cin 30e-12
-    variable settle_hold 25e3
     variable settle_swing 2.0
     variable settle_start 0.5
     variable test_capacitance 1e-12
+    # The hold options: side of the one cap_mim_m3_1, the hold setting at
+    # which noise and linearity are judged (Cin 10 pF), the one that the
+    # datasheet adds, and the one at which settling is judged (Cin 30 pF).
+    # The 8 pF option halves every resistor setting.
+    variable hold_options {
+        4pF {side 44.57 noise 200e3 datasheet 100e3 settle 25e3}
+        8pF {side 63.03 noise 100e3 datasheet 50e3 settle 12.5e3}
+    }
+    variable bank_netlist build/extracted/injection_bank.spice
 }
 
 # The OTA also rests with its output stage off, so every operating point
@@ -199,11 +270,47 @@ proc sizing::nodeset {condition inputs output} {
 # A pair that steers more current into a folding node than its sink takes
 # lifts the node to the tail and cuts the output stage off. Starting the
 # solution there shows whether that second state exists.
+# The degenerated sinks' sources start at their level, since the kit's
+# resistor also has operating points far outside the supply.
 proc sizing::latch_nodeset {condition} {
+    variable resistances
     set vdd [dict get $condition vdd]
     set levels [list out 1.9 xota.fold_a [expr {$vdd - 0.2}] xota.tail [expr {$vdd - 0.2}] \
         xota.mirror [expr {$vdd - 0.3}] xota.fold_b 0.9]
+    if {[dict get $resistances degeneration] > 0} {
+        lappend levels xota.sink_a_source 0.1 xota.sink_b_source 0.1
+    }
     return ".nodeset [join [lmap {node level} $levels {format "v(%s)=%s" $node $level}] { }]"
+}
+
+# internal nodes of a subcircuit, from its device lines
+proc sizing::internal_nodes {netlist} {
+    set ports {}
+    set nodes {}
+    foreach line [split $netlist \n] {
+        if {[regexp {^\.subckt\s+\S+\s+(.*)$} $line -> names]} {
+            set ports $names
+        } elseif {[regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)(?:\s+(\S+))?} $line -> a b c d]} {
+            foreach node [list $a $b $c $d] {
+                if {$node ne "" && $node ni $ports && $node ni $nodes && ![string match sky130_* $node]
+                        && ![string match *=* $node]} {
+                    lappend nodes $node
+                }
+            }
+        }
+    }
+    return $nodes
+}
+
+# unity feedback from the latched state, printing every internal node
+proc sizing::start_deck {condition header netlist} {
+    variable reference_current
+    variable vref
+    set levels [join [lmap node [internal_nodes $netlist] {
+        format "let level_%s = v(xota.%s)\nprint level_%s" $node $node $node}] \n]
+    return [deck ota_start [list @header@ $header @netlist@ $netlist \
+        @reference@ $reference_current @vref@ $vref \
+        @nodeset@ [latch_nodeset $condition] @levels@ $levels]]
 }
 
 proc sizing::repeat {count line} {
@@ -214,23 +321,79 @@ proc sizing::repeat {count line} {
     return [join $lines \n]
 }
 
-proc sizing::integrator_deck {condition factor subcircuit cin rhold level stimulus analysis} {
+# The injection bank is the extracted injection_bank with its bottom plates
+# at VSS, as during the transfer.
+proc sizing::integrator_deck {condition factor subcircuit cin rhold side level stimulus analysis} {
     variable reference_current
     variable vref
     variable passive_sides
-    variable injection_units
     variable feedback_units
+    variable bank_netlist
+    if {![file exists $bank_netlist]} {
+        error "no extracted injection bank at $bank_netlist"
+    }
     set feedback [dict get $passive_sides feedback]
-    set injection [dict get $passive_sides injection]
-    set hold [dict get $passive_sides hold]
-    return [deck integrator [list @header@ [header $condition] @netlist@ $subcircuit \
+    return [deck integrator [list @header@ [ota_header $condition $factor] @netlist@ $subcircuit \
         @reference@ $reference_current @vref@ $vref @cin@ $cin @level@ $level \
         @rhold@ [expr {$rhold * $factor}] \
         @feedback@ [repeat $feedback_units "XCfeedback_@index@ sum out sky130_fd_pr__cap_mim_m3_1 W=$feedback L=$feedback"] \
-        @injection@ [repeat $injection_units "XCinjection_@index@ sum 0 sky130_fd_pr__cap_mim_m3_1 W=$injection L=$injection"] \
-        @hold@ "XChold hold vref sky130_fd_pr__cap_mim_m3_1 W=$hold L=$hold" \
+        @injection@ ".include [file normalize $bank_netlist]\nXinjection sum 0 0 0 0 0 0 0 0 0 injection_bank" \
+        @hold@ "XChold hold vref sky130_fd_pr__cap_mim_m3_1 W=$side L=$side" \
         @stimulus@ $stimulus @analysis@ $analysis \
         @nodeset@ [nodeset $condition [list sum $vref] $level]]]
+}
+
+proc sizing::noise_run {name option setting} {
+    return integrator_noise_${name}_${option}_[format %g [expr {$setting / 1e3}]]k
+}
+
+proc sizing::settle_run {name option tail} {
+    return settle_${name}_${option}_$tail
+}
+
+# A charge step through the test capacitor that moves the output by the
+# swing, with the hold option's settling setting. The quarter tail needs a
+# longer window, since a waveform must stay settled for as long as it took
+# to settle.
+proc sizing::settle_deck {condition factor feedback option tail_share} {
+    variable hold_options
+    variable settle_cin
+    variable settle_swing
+    variable settle_start
+    variable test_capacitance
+    set hold [dict get $hold_options $option]
+    set step [expr {$settle_swing * $feedback / $test_capacitance}]
+    set stimulus "Ctest sum step $test_capacitance\nVstep step 0 pwl(0 0 1u 0 1.01u -$step)"
+    set stop [expr {$tail_share == 1 ? "12u" : "24u"}]
+    return [integrator_deck $condition $factor [ota_netlist $tail_share] $settle_cin \
+        [dict get $hold settle] [dict get $hold side] $settle_start $stimulus \
+        "tran 2n $stop\nwrdata settle.txt v(out) v(hold)"]
+}
+
+# the integrator decks of one condition: noise at each hold option's two
+# settings, and settling for each option
+proc sizing::integrator_decks {condition factor feedback {settle 1}} {
+    variable noise_level
+    variable noise_cin
+    variable hold_options
+    set name [dict get $condition name]
+    set decks [dict create]
+    set noisy [ota_netlist 1 1]
+    set analysis "noise v(hold) Vinp dec 20 1 1e9\nsetplot noise1\nwrdata noise.txt onoise_spectrum inoise_spectrum"
+    dict for {option hold} $hold_options {
+        foreach key {noise datasheet} {
+            set setting [dict get $hold $key]
+            dict set decks [noise_run $name $option $setting] [integrator_deck $condition $factor $noisy \
+                $noise_cin $setting [dict get $hold side] $noise_level "" $analysis]
+        }
+    }
+    if {!$settle} {
+        return $decks
+    }
+    dict for {option hold} $hold_options {
+        dict set decks [settle_run $name $option full] [settle_deck $condition $factor $feedback $option 1]
+    }
+    return $decks
 }
 
 proc sizing::ota_decks {conditions passives} {
@@ -239,50 +402,28 @@ proc sizing::ota_decks {conditions passives} {
     variable vref
     variable load_capacitance
     variable slew_levels
-    variable noise_level
-    variable noise_cin
-    variable noise_hold
-    variable settle_condition
-    variable settle_cin
-    variable settle_hold
-    variable settle_swing
-    variable settle_start
-    variable test_capacitance
     variable feedback_units
     set netlist [ota_netlist]
     set decks [dict create]
     foreach condition $conditions {
         set name [dict get $condition name]
-        set header [header $condition]
         set factor [resistor_factor $conditions $passives $name]
+        set header [ota_header $condition $factor]
         foreach level $output_levels {
             dict set decks ota_gain_${name}_$level [deck ota_gain [list @header@ $header \
                 @netlist@ $netlist @reference@ $reference_current @vref@ $vref \
                 @level@ $level @load@ $load_capacitance \
                 @nodeset@ [nodeset $condition [list inm $vref servo $vref] $level]]]
         }
-        dict set decks ota_start_$name [deck ota_start [list @header@ $header \
-            @netlist@ $netlist @reference@ $reference_current @vref@ $vref \
-            @nodeset@ [latch_nodeset $condition]]]
+        dict set decks ota_start_$name [start_deck $condition $header $netlist]
         lassign $slew_levels low high
         dict set decks ota_slew_$name [deck ota_slew [list @header@ $header @netlist@ $netlist \
             @reference@ $reference_current @load@ $load_capacitance @low@ $low @high@ $high \
             @rise_start@ [expr {$low + 0.2 * ($high - $low)}] \
             @rise_end@ [expr {$low + 0.8 * ($high - $low)}] \
             @nodeset@ [nodeset $condition {} $low]]]
-        dict set decks integrator_noise_$name [integrator_deck $condition $factor $netlist \
-            $noise_cin $noise_hold $noise_level "" \
-            "noise v(hold) Vinp dec 20 1 1e9\nsetplot noise1\nwrdata noise.txt onoise_spectrum inoise_spectrum"]
-        if {$name eq $settle_condition} {
-            set cf [expr {$feedback_units * [dict get $passives $name feedback_unit]}]
-            set step [expr {$settle_swing * $cf / $test_capacitance}]
-            set stimulus "Ctest sum step $test_capacitance\nVstep step 0 pwl(0 0 1u 0 1.01u -$step)"
-            set analysis "tran 2n 12u\nwrdata settle.txt v(out) v(hold)"
-            dict set decks settle_$name [integrator_deck $condition $factor $netlist \
-                $settle_cin $settle_hold $settle_start $stimulus $analysis]
-            dict set decks settle_quarter_$name [integrator_deck $condition $factor \
-                [ota_netlist 0.25] $settle_cin $settle_hold $settle_start $stimulus $analysis]
-        }
+        set feedback [expr {$feedback_units * [dict get $passives $name feedback_unit]}]
+        set decks [dict merge $decks [integrator_decks $condition $factor $feedback]]
     }
     return $decks
 }

@@ -37,15 +37,16 @@ proc sizing::source_commit {} {
     return $commit
 }
 
-proc sizing::sizes_file {} {
+proc sizing::sizes_file {hold} {
     variable units
     variable counts
     variable resistances
     variable resistor_width
     variable reference_current
     variable passive_sides
+    variable hold_options
     set lines [list "* Device sizes of the integrator, written by sizing/sizing.tcl from" \
-        "* sizing/choices.tcl. Widths and lengths in um, currents in A."]
+        "* sizing/choices.tcl. Widths and lengths in um, currents in A, settings in Ohm."]
     lappend lines ".param reference_current=${reference_current}e-6"
     dict for {unit size} $units {
         lappend lines ".param ${unit}_w=[dict get $size width] ${unit}_l=[dict get $size length]"
@@ -55,7 +56,9 @@ proc sizing::sizes_file {} {
     }
     lappend lines ".param cascode_n_replicas=[replicas cascode_n] cascode_p_replicas=[replicas cascode_p]"
     dict for {kind kohm} $resistances {
-        lappend lines ".param ${kind}_resistor_w=$resistor_width ${kind}_resistor_l=[resistor_length $kohm]"
+        if {$kohm > 0} {
+            lappend lines ".param ${kind}_resistor_w=$resistor_width ${kind}_resistor_l=[resistor_length $kohm]"
+        }
     }
     dict for {name switch} [switch_choices] {
         lappend lines ".param ${name}_switch_nw=[dict get $switch nwidth] ${name}_switch_nl=[dict get $switch nlength]\
@@ -66,56 +69,127 @@ proc sizing::sizes_file {} {
     dict for {kind side} $passive_sides {
         lappend lines ".param ${kind}_capacitor_side=$side"
     }
+    variable compensation_side
+    lappend lines ".param compensation_capacitor_side=$compensation_side"
+    set option [dict get $hold_options $hold]
+    lappend lines ".param hold_capacitor_side=[dict get $option side]"
+    lappend lines ".param hold_noise_setting=[dict get $option noise] hold_datasheet_setting=[dict get $option datasheet]\
+        hold_settle_setting=[dict get $option settle]"
     return "[join $lines \n]\n"
+}
+
+proc sizing::kohm {ohms} {
+    return [format %g [expr {$ohms / 1e3}]]
+}
+
+proc sizing::microseconds {seconds} {
+    return [format %.2f [expr {$seconds * 1e6}]]
+}
+
+# Sizes of the OTA with a sentence on its currents, as the folding
+# comparison also prints them.
+proc sizing::sizes_section {} {
+    variable compensation_side
+    variable units
+    variable counts
+    variable resistances
+    variable reference_current
+    set text {}
+    set rows {}
+    set roles {pair "input pair, each side" pmos_unit "tail and bias mirror" sink "folding sink, each side"
+        guard "latch guard, each side" cascode_n "NMOS cascode, each side" source_p "PMOS source, each side"
+        cascode_p "PMOS cascode, each side"}
+    dict for {unit role} $roles {
+        set group [expr {$unit eq "pmos_unit" ? "tail" : $unit}]
+        if {![dict exists $counts $group] || [dict get $counts $group] == 0} {
+            continue
+        }
+        set size [dict get $units $unit]
+        lappend rows [list $role [dict get $size type]fet_g5v0d10v5 [dict get $size width] [dict get $size length] \
+            [dict get $counts $group]]
+    }
+    lappend text [table {Group Device "W (um)" "L (um)" Fingers} $rows] ""
+    set tail [expr {[dict get $counts tail] * $reference_current}]
+    set sink [expr {[dict get $counts sink] * $reference_current}]
+    set sentences [list "The tail carries $tail uA and each sink $sink uA, so each output branch\
+carries [format %g [branch_current]] uA."]
+    if {$sink > $tail} {
+        lappend sentences "A sink carries more than the whole tail, so a fully steered pair\
+cannot lift a folding node to the tail."
+    } else {
+        lappend sentences "A sink carries less than the tail, so a fully steered pair lifts its\
+folding node until the diode-connected guard on that node takes the rest, and\
+the pair and the tail stay in saturation."
+    }
+    if {[dict get $resistances degeneration] > 0} {
+        lappend sentences "Each sink finger has [dict get $resistances degeneration] kOhm of\
+res_xhigh_po degeneration."
+    } else {
+        lappend sentences "The sinks have no degeneration."
+    }
+    if {$compensation_side > 0} {
+        lappend sentences "One cap_mim_m3_1 of $compensation_side um a side loads the output\
+inside the OTA, which trades unity-gain frequency for phase margin."
+    }
+    lappend sentences "The cascode gates come from replicas of the cascode fingers on\
+[dict get $resistances fold] kOhm and [dict get $resistances top] kOhm of res_xhigh_po,\
+so the folding nodes and the tops of the PMOS sources follow the resistor corner."
+    lappend text [join $sentences " "] ""
+    return $text
+}
+
+# one budget row of a hold option at a condition
+proc sizing::budget_row {study name option} {
+    set terms [dict get $study noise $name $option noise]
+    set datasheet [dict get $study noise $name $option datasheet]
+    return [concat $name [lmap key {white flicker hold bus mux total} {format %.0f [dict get $terms $key]}] \
+        [format %.0f [dict get $datasheet total]] [format %.2f [expr {[dict get $terms density] * 1e9}]]]
+}
+
+proc sizing::budget_table {study option} {
+    variable hold_options
+    set hold [dict get $hold_options $option]
+    set rows {}
+    foreach condition [concat [dict get $study conditions] [dict get $study crossings]] {
+        lappend rows [budget_row $study [dict get $condition name] $option]
+    }
+    return [table [list Condition "OTA white" "OTA flicker" "Hold kT/C" "Bus and buffer" "MUX switch" \
+        "Total at [kohm [dict get $hold noise]] kOhm" "Total at [kohm [dict get $hold datasheet]] kOhm" \
+        "White density (nV/rtHz)"] $rows]
 }
 
 proc sizing::report {study command} {
     variable table_lengths
     variable targets
-    variable passive_sides
-    variable units
-    variable counts
-    variable resistances
     variable output_levels
-    variable settle_condition
-    variable noise_hold
-    variable settle_hold
-    variable reference_current
+    variable hold_options
+    variable plan_terms
+    variable plan_totals
+    variable settle_cin
+    variable settle_swing
     set conditions [dict get $study conditions]
+    set crossings [dict get $study crossings]
     set verdicts [dict get $study verdicts]
     set details [dict get $study details]
+    set figures [dict get $study figures]
     set ota [dict get $study ota]
+    set hold [dict get $study hold]
+    set chosen [dict get $hold_options $hold]
     set text {}
 
     lappend text "Integrator sizing study" "=======================" ""
     lappend text "This page is generated by the sizing script. ``$command`` wrote it from the\
 sizing sources of commit [source_commit]. The script runs ngspice on the kit's\
-models at the five corners of the limits file, each at 3.0 V and 3.3 V, and\
-sizes the folded-cascode OTA of the integrator, its mirrors, its switches and\
-the hold capacitors against the plan's targets. The sizes go to\
-``sizing/sizes.spice``, from which the integrator's schematics take them." ""
+models at the five corners of the limits file, each at 3.0 V and 3.3 V, and at\
+the plan's crossing of ss, 85 C, resistor low and capacitor high for the noise\
+budget. It sizes the folded-cascode OTA of the integrator, its mirrors, its\
+switches and the hold capacitor against the plan's targets. The sizes go to\
+``sizing/sizes.spice``, from which the integrator's schematics take them. The\
+folding scheme was chosen by the comparison in *Folding schemes*." ""
 
     lappend text "Device sizes" "------------" ""
     lappend text "Each group is drawn as one-finger devices of the unit size, repeated." ""
-    set rows {}
-    set roles {pair "input pair, each side" pmos_unit "tail and bias mirror" sink "folding sink, each side"
-        cascode_n "NMOS cascode, each side" source_p "PMOS source, each side" cascode_p "PMOS cascode, each side"}
-    dict for {unit role} $roles {
-        set count [expr {$unit eq "pmos_unit" ? [dict get $counts tail] : [dict get $counts $unit]}]
-        set size [dict get $units $unit]
-        lappend rows [list $role [dict get $size type]fet_g5v0d10v5 [dict get $size width] [dict get $size length] $count]
-    }
-    lappend text [table {Group Device "W (um)" "L (um)" Fingers} $rows] ""
-    set branch [branch_current]
-    lappend text "The tail carries [expr {[dict get $counts tail] * $reference_current}] uA and each sink\
-[expr {[dict get $counts sink] * $reference_current}] uA, so each output branch carries\
-[format %g $branch] uA. A sink carries more than the whole tail, so a fully steered\
-pair cannot lift a folding node to the tail. Each sink finger has\
-[dict get $resistances degeneration] kOhm of res_xhigh_po degeneration. The cascode\
-gates come from replicas of the cascode fingers on\
-[dict get $resistances fold] kOhm and [dict get $resistances top] kOhm of res_xhigh_po,\
-so the folding nodes and the tops of the PMOS sources follow the resistor corner\
-together with the degeneration." ""
+    lappend text {*}[sizes_section]
 
     lappend text "Device tables" "-------------" ""
     lappend text "The device runs sweep one finger of 10 um at each length, with the drain at\
@@ -148,7 +222,9 @@ tables are in ``build/sizing/device_tables.csv``." ""
         "gm/Id ss hot" "Gain ss hot" "vdsat ss hot" "Gamma ss hot" "Flicker ss hot"} $rows] ""
 
     lappend text "Targets" "-------" ""
-    lappend text "Each figure is the worst over the conditions where the plan judges it." ""
+    lappend text "Each figure is the worst over the conditions where the plan judges it. The\
+quarter-tail figure is the greatest, since the planted fault needs to miss its\
+row at one condition only." ""
     set rows {}
     set unmet {}
     dict for {name target} $targets {
@@ -185,7 +261,7 @@ tables are in ``build/sizing/device_tables.csv``." ""
     set rows {}
     foreach condition $conditions {
         set name [dict get $condition name]
-        lappend rows [list $name [format %.4f [dict get $study figures linearity $name]] \
+        lappend rows [list $name [format %.4f [dict get $figures linearity $name]] \
             [format %.4f [dict get $details $name linearity_offsets]] [format %.3f [dict get $details $name beta]]]
     }
     lappend text "The linearity estimate integrates 1/A over the 11 outputs from 0.5 V to 2.5 V\
@@ -197,7 +273,6 @@ summing-node error directly from the offsets that hold each output level." ""
     set rows {}
     foreach condition $conditions {
         set name [dict get $condition name]
-        set figures [dict get $study figures]
         lappend rows [list $name [format_value [dict get $figures pair_gm $name] 1e6] \
             [format_value [dict get $details $name sink_gm] 1e6] \
             [format_value [dict get $details $name sink_effective] 1e6] \
@@ -219,32 +294,121 @@ chosen count. A count of 0 means that no count up to 64 reaches it." ""
     lappend text [table {Condition "Fingers needed" "gm/Id at the chosen count (1/V)"} $rows] ""
 
     lappend text "Noise budget" "------------" ""
-    lappend text "Electrons rms after CDS at Cin 10 pF and Cf 2 pF, with the hold setting of\
-[format %g [expr {$noise_hold / 1e3}]] kOhm at the corner's resistance. The OTA terms\
-come from .noise of the transistor-level OTA in its integrator connection, with\
-the real injection bank on the summing node, weighted by 4 sin^2(pi f T) for\
-samples 9 us apart and referred through Cf. The others are kT/C terms." ""
+    lappend text "Electrons rms after CDS at Cin 10 pF and Cf 2 pF with the $hold hold option,\
+at the noise setting of [kohm [dict get $chosen noise]] kOhm and at the datasheet's\
+[kohm [dict get $chosen datasheet]] kOhm, each at the corner's resistance. The OTA\
+terms come from .noise of the transistor-level OTA in its integrator\
+connection, weighted by 4 sin^2(pi f T) for samples 9 us apart and referred\
+through Cf. Each res_xhigh_po of the OTA carries a companion source for the\
+thermal noise that the kit's model lacks, and the summing node carries the\
+extracted injection bank. The bus term is the line's kT/C with the precharge\
+buffer's 1.5 kT/Cb added, and the others are kT/C terms. The last row is the\
+crossing." ""
+    lappend text [budget_table $study $hold] ""
     set rows {}
-    foreach name [target_conditions $conditions budget] {
-        set terms [dict get $details $name noise]
-        lappend rows [concat $name [lmap key {white flicker hold bus mux} {format %.0f [dict get $terms $key]}] \
-            [format %.0f [dict get $study figures noise_total $name]]]
+    set worst_names [list ss_hot_3.0 [dict get [lindex $crossings 0] name]]
+    foreach key {white flicker hold bus mux} {
+        set row [list $key [dict get $plan_terms $key]]
+        foreach name $worst_names {
+            lappend row [format %.0f [dict get $study noise $name $hold noise $key]]
+        }
+        lappend rows $row
     }
-    lappend text [table {Condition "OTA white" "OTA flicker" "Hold kT/C" "Bus kT/C" "MUX switch" Total} $rows] ""
+    set row [list total "[dict get $plan_totals ss_hot] at ss_hot, [dict get $plan_totals [dict get [lindex $crossings 0] corner]] at the crossing"]
+    foreach name $worst_names {
+        lappend row [format %.0f [dict get $study noise $name $hold noise total]]
+    }
+    lappend rows $row
+    lappend text "The plan's terms beside the study's at ss_hot and at the crossing, where the\
+budget is worst:" ""
+    lappend text [table [list Term "Plan (e)" {*}[lmap name $worst_names {format "%s (e)" $name}]] $rows] ""
+
+    lappend text "Hold capacitance" "----------------" ""
     set rows {}
-    foreach name [target_conditions $conditions budget] {
-        lappend rows [list $name [format %.2f [expr {[dict get $study passives $name hold_capacitor] * 1e12}]] \
-            [format %.2f [expr {[dict get $details $name hold_least] * 1e12}]]]
+    set noise_limit [dict get $targets noise_total limit]
+    set settle_limit [dict get $targets settling limit]
+    dict for {option settings} $hold_options {
+        set worst [dict get $study worsts $option]
+        lappend rows [list $option [dict get $settings side] [kohm [dict get $settings noise]] \
+            [kohm [dict get $settings settle]] [format %.0f [dict get $worst noise]] \
+            [microseconds [dict get $worst settle]] \
+            [format %.1f [expr {100 * (1 - [dict get $worst noise] / $noise_limit)}]] \
+            [format %.1f [expr {100 * (1 - [dict get $worst settle] / $settle_limit)}]] \
+            [expr {$option eq $hold ? "chosen" : ""}]]
     }
-    lappend text "The hold capacitor is one cap_mim_m3_1 of [dict get $passive_sides hold] um a side.\
-The least capacitance column gives the hold capacitance whose two samples stay within\
-the plan's [format %g [dict get $targets hold_noise limit]] e through Cf at that condition." ""
-    lappend text [table {Condition "Hold capacitor (pF)" "Least capacitance (pF)"} $rows] ""
+    lappend text "Each option is one cap_mim_m3_1 of the side given. The 8pF option halves\
+every resistor setting, so its track time constants stay those of the 4pF\
+option. Its worst noise total is taken over every condition and the crossing,\
+its worst settling over every condition at Cin 30 pF. The study takes the option\
+whose smaller margin, against [format %g $noise_limit] e and [format %g [expr {$settle_limit * 1e6}]] us, is the greater." ""
+    lappend text [table {Option "Side (um)" "Noise setting (kOhm)" "Settle setting (kOhm)" "Worst noise (e)"
+        "Worst settling (us)" "Noise margin (%)" "Settling margin (%)" Choice} $rows] ""
+    set other [lindex [lmap option [dict keys $hold_options] {expr {$option eq $hold ? [continue] : $option}}] 0]
+    if {$other ne ""} {
+        lappend text "The budget of the $other option, in the columns of the one above:" ""
+        lappend text [budget_table $study $other] ""
+    }
+
+    lappend text "Settling" "--------" ""
+    lappend text "The transistor-level integrator at Cin [format %g [expr {$settle_cin * 1e12}]] pF and Cf 2 pF\
+takes a [format %g $settle_swing] V step at each option's settle setting, and the time is the later of the\
+integrator output and the AFT hold capacitor to 0.1% of the step. The quarter\
+column cuts the tail to exactly a quarter of its fingers at the chosen option.\
+The estimate adds slewing to the longer of the closed-loop pole and the AFT\
+branch's slow mode." ""
+    set rows {}
+    foreach condition $conditions {
+        set name [dict get $condition name]
+        set row [list $name]
+        foreach option [dict keys $hold_options] {
+            lappend row [microseconds [dict get $study settles $name $option full]]
+        }
+        set estimate [dict get $details $name settle_estimate]
+        lappend row [microseconds [dict get $study settles $name $hold quarter]] \
+            [microseconds [dict get $estimate slewing]] [microseconds [dict get $estimate linear]] \
+            [microseconds [dict get $estimate slow]] [microseconds [dict get $estimate total]]
+        lappend rows $row
+    }
+    lappend text [table [concat Condition [lmap option [dict keys $hold_options] {format "%s (us)" $option}] \
+        [list "Quarter tail (us)" "Slewing (us)" "Closed-loop pole (us)" "Slow mode (us)" "Estimate (us)"]] $rows] ""
+    set quarter [dict get $targets quarter_settling limit]
+    set missed [lmap condition $conditions {
+        set name [dict get $condition name]
+        expr {[dict get $study settles $name $hold quarter] > $quarter ? $name : [continue]}}]
+    if {[llength $missed] > 0} {
+        lappend text "With an exact quarter of the tail the integrator misses\
+[format %g [expr {$quarter * 1e6}]] us at [join $missed {, }], so the planted tail_quarter fault\
+fails the settling row there." ""
+    } else {
+        lappend text "With an exact quarter of the tail the integrator still settles within\
+[format %g [expr {$quarter * 1e6}]] us at every condition, so the quieter OTA hides the planted\
+tail_quarter fault. The design is kept, and the fault's row stays listed as a miss." ""
+    }
+
+    lappend text "Resistor temperature" "--------------------" ""
+    lappend text "ngspice leaves res_xhigh_po at its 27 C value at every temperature. The\
+second columns carry the model's tc1 and tc2 of the body about 25 C into the\
+[kohm [dict get $chosen noise]] kOhm setting with the chosen hold capacitor. The noise\
+bandwidth is 1/(4RC), and the settle time is the 7 RC of the plan's track\
+phase." ""
+    set rows {}
+    foreach condition [concat $conditions $crossings] {
+        set name [dict get $condition name]
+        set track [dict get $details $name track]
+        lappend rows [list $name [format %.1f [expr {[dict get $track resistance] / 1e3}]] \
+            [format %.1f [expr {[dict get $track corrected] / 1e3}]] \
+            [format %.0f [expr {[dict get $track simulated bandwidth] / 1e3}]] \
+            [format %.0f [expr {[dict get $track model bandwidth] / 1e3}]] \
+            [microseconds [dict get $track simulated settle]] [microseconds [dict get $track model settle]]]
+    }
+    lappend text [table {Condition "R simulated (kOhm)" "R with tc (kOhm)" "Bandwidth simulated (kHz)"
+        "Bandwidth with tc (kHz)" "7 RC simulated (us)" "7 RC with tc (us)"} $rows] ""
 
     lappend text "Current budget" "--------------" ""
     set rows {}
-    foreach name [target_conditions $conditions budget] {
-        set ota_current [dict get $study figures ota_current $name]
+    foreach condition $conditions {
+        set name [dict get $condition name]
+        set ota_current [dict get $figures ota_current $name]
         set supply [dict get $details $name supply]
         lappend rows [list $name [format_value $ota_current 1e6] [format_value [expr {$supply - $ota_current}] 1e6] \
             50 10 [format_value [expr {$supply + 60e-6}] 1e6]]
@@ -252,31 +416,6 @@ the plan's [format %g [dict get $targets hold_noise limit]] e through Cf at that
     lappend text "The precharge buffers and the switch drivers are not built yet, so their\
 columns carry the plan's figures." ""
     lappend text [table {Condition "OTA (uA)" "Bias (uA)" "Buffers (uA)" "Drivers (uA)" "Total (uA)"} $rows] ""
-
-    lappend text "Settling" "--------" ""
-    set settling [dict get $study settling]
-    set estimate [dict get $settling estimate]
-    lappend text "At $settle_condition, Cin 30 pF, Cf 2 pF and the [format %g [expr {$settle_hold / 1e3}]] kOhm\
-setting ([format %.1f [expr {[dict get $settling resistance] / 1e3}]] kOhm at the corner), for a 2.0 V step." ""
-    set rows [list \
-        [list "Feedback factor" [format %.4f [dict get $settling beta]]] \
-        [list "Slewing (us)" [format %.3f [expr {[dict get $estimate slewing] * 1e6}]]] \
-        [list "Closed-loop pole to 0.1% (us)" [format %.3f [expr {[dict get $estimate linear] * 1e6}]]] \
-        [list "AFT slow mode to 0.1% (us)" [format %.3f [expr {[dict get $estimate slow] * 1e6}]]] \
-        [list "Slow mode start (share of the step)" [format %.3f [dict get $estimate start]]] \
-        [list "Estimate (us)" [format %.3f [expr {[dict get $estimate total] * 1e6}]]] \
-        [list "Transient of the transistor-level integrator (us)" [format %.3f [expr {[dict get $settling transient] * 1e6}]]] \
-        [list "Transient with the tail cut to a quarter (us)" [format %.3f [expr {[dict get $settling quarter] * 1e6}]]]]
-    lappend text [table {Quantity Value} $rows] ""
-    set limit [dict get $targets settling limit]
-    if {[dict get $settling quarter] > $limit} {
-        lappend text "With the tail cut to a quarter the integrator settles later than the\
-[format %g [expr {$limit * 1e6}]] us of the settling row, so the planted tail_quarter fault fails that row." ""
-    } else {
-        lappend text "With the tail cut to a quarter the integrator still settles within the\
-[format %g [expr {$limit * 1e6}]] us of the settling row, so at these sizes the planted\
-tail_quarter fault would not fail that row." ""
-    }
 
     lappend text "Mirrors" "-------" ""
     lappend text "The 3 sigma ratio error of each mirror from the kit's threshold mismatch,\

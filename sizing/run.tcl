@@ -4,6 +4,23 @@ namespace eval sizing {
     variable supplies {3.0 3.3}
 }
 
+# a script's options over their defaults, with the jobs from SIZING_JOBS
+proc sizing::options {defaults arguments} {
+    set options [dict merge [dict create -jobs [expr {[info exists ::env(SIZING_JOBS)] ? $::env(SIZING_JOBS) : 2}] \
+        -build build/sizing -bank build/extracted/injection_bank.spice] $defaults]
+    foreach {option value} $arguments {
+        if {![dict exists $options $option]} {
+            puts stderr "unknown option $option; known are [dict keys $options]"
+            exit 2
+        }
+        dict set options $option $value
+    }
+    variable build [dict get $options -build]
+    variable jobs [dict get $options -jobs]
+    variable bank_netlist [dict get $options -bank]
+    return $options
+}
+
 proc sizing::kit_folder {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set"

@@ -4,21 +4,11 @@ foreach file {run devices budget targets choices ota switches study report} {
 }
 set sizing::root $here
 
-set options [dict create -doc doc/sizing.rst -sizes sizing/sizes.spice -build build/sizing \
-    -jobs [expr {[info exists env(SIZING_JOBS)] ? $env(SIZING_JOBS) : 2}]]
-foreach {option value} $argv {
-    if {![dict exists $options $option]} {
-        puts stderr "unknown option $option; known are [dict keys $options]"
-        exit 2
-    }
-    dict set options $option $value
-}
-set sizing::build [dict get $options -build]
-set sizing::jobs [dict get $options -jobs]
+set options [sizing::options {-doc doc/sizing.rst -sizes sizing/sizes.spice} $argv]
 
 set conditions [sizing::conditions signoff/column.limits.toml]
 set study [sizing::study $conditions]
-sizing::write_file [dict get $options -sizes] [sizing::sizes_file]
+sizing::write_file [dict get $options -sizes] [sizing::sizes_file [dict get $study hold]]
 sizing::write_file [file join $sizing::build device_tables.csv] [sizing::table_file [dict get $study tables]]
 sizing::write_file [dict get $options -doc] [sizing::report $study "make sizing"]
 

@@ -12,8 +12,8 @@ namespace eval sizing {
             about "slew rate up into 7 pF"}
         slew_down {limit 2.5 sense min unit V/us scale 1 where all
             about "slew rate down into 7 pF"}
-        white_noise {limit 8e-9 sense max unit nV/rtHz scale 1e9 where hot
-            about "input-referred white noise at 85 C"}
+        white_noise {limit 9e-9 sense max unit nV/rtHz scale 1e9 where hot
+            about "input-referred white noise at 85 C, resistor noise counted"}
         gain_middle {limit 80 sense min unit dB scale 1 where slow_low
             about "least open-loop gain from 0.7 V to 2.3 V, ss, VDD 3.0 V"}
         gain_ends {limit 60 sense min unit dB scale 1 where slow_low
@@ -26,26 +26,29 @@ namespace eval sizing {
             about "degenerated sink gm over pair gm, at 85 C"}
         linearity {limit 0.1 sense max unit % scale 1 where all
             about "integrator error from the gain profile, 11 outputs, Cin 10 pF"}
-        flicker {limit 500 sense max unit e scale 1 where all
+        flicker {limit 300 sense max unit e scale 1 where all
             about "OTA flicker noise after CDS"}
-        settling {limit 5e-6 sense max unit us scale 1e6 where settle
-            about "transistor-level integrator, Cin 30 pF, 25 kOhm, ss, -20 C"}
-        settling_estimate {limit 5e-6 sense max unit us scale 1e6 where settle
+        settling {limit 4e-6 sense max unit us scale 1e6 where all
+            about "transistor-level integrator, Cin 30 pF, 2.0 V step, the chosen hold's settling setting"}
+        settling_estimate {limit 4e-6 sense max unit us scale 1e6 where all
             about "the same by slewing, closed-loop pole and slow mode"}
+        quarter_settling {limit 5e-6 sense min pick greatest unit us scale 1e6 where all
+            about "the same with an exact quarter of the tail, which must miss the 5 us row somewhere"}
         mirror_error {limit 1.0 sense max unit % scale 1 where all
             about "3 sigma ratio error of the sink and tail mirrors"}
-        hold_noise {limit 580 sense max unit e scale 1 where budget
-            about "kT/C of the two hold samples through Cf"}
-        noise_total {limit 1500 sense max unit e scale 1 where budget
-            about "equivalent input noise of the budget's terms"}
+        noise_total {limit 1500 sense max unit e scale 1 where noise
+            about "equivalent input noise of the budget's terms, Cin 10 pF, the chosen hold's noise setting"}
     }
 }
 
-# conditions named by a target's "where"
+# Conditions named by a target's "where". The plan's crossings count for
+# the noise budget alone.
 proc sizing::target_conditions {conditions where} {
-    variable settle_condition
     set chosen {}
     foreach condition $conditions {
+        if {[dict exists $condition crossing] && $where ne "noise"} {
+            continue
+        }
         set process [dict get $condition process]
         set temp [dict get $condition temp]
         set vdd [dict get $condition vdd]
@@ -55,8 +58,7 @@ proc sizing::target_conditions {conditions where} {
             hot { expr {$temp == 85} }
             hot_slow { expr {$temp == 85 && $process eq "ss"} }
             slow_low { expr {$process eq "ss" && $vdd == 3.0} }
-            settle { expr {$name eq $settle_condition} }
-            budget { expr {$vdd == 3.0 && ($temp == 27 || ($temp == 85 && $process eq "ff"))} }
+            noise { expr 1 }
             default { error "unknown target place $where" }
         }]
         if {$take} {
@@ -70,6 +72,8 @@ proc sizing::target_conditions {conditions where} {
 }
 
 # One line a target: the worst figure over its conditions and the verdict.
+# A target may pick the greatest of figures that must reach a least value,
+# where one condition is enough.
 # figures is a dict of target name to a dict of condition to value.
 proc sizing::judge_targets {conditions figures} {
     variable targets
@@ -86,7 +90,11 @@ proc sizing::judge_targets {conditions figures} {
             dict set places $condition [dict get $figures $name $condition]
         }
         set sense [dict get $target sense]
-        lassign [worst $places [expr {$sense eq "min" ? "least" : "greatest"}]] where value
+        set pick [expr {$sense eq "min" ? "least" : "greatest"}]
+        if {[dict exists $target pick]} {
+            set pick [dict get $target pick]
+        }
+        lassign [worst $places $pick] where value
         dict set verdicts $name [dict create value $value condition $where \
             verdict [judge $value [dict get $target limit] $sense]]
     }

@@ -7,6 +7,7 @@ source sizing/choices.tcl
 source sizing/ota.tcl
 source sizing/targets.tcl
 source sizing/study.tcl
+set sizing::bank_netlist build/extracted/injection_bank.spice
 
 set folder build/tests/sizing
 file delete -force $folder
@@ -181,25 +182,25 @@ test sizing-worst-unknown-sense {a sense other than least or greatest} {
 
 # pair_gm takes the least and white_noise the greatest over two conditions
 set unequal {pair_gm ss_hot_3.0 480e-6 pair_gm ss_hot_3.3 520e-6
-    white_noise ss_hot_3.0 7e-9 white_noise ss_hot_3.3 9e-9}
+    white_noise ss_hot_3.0 7e-9 white_noise ss_hot_3.3 10e-9}
 set swapped {pair_gm ss_hot_3.0 520e-6 pair_gm ss_hot_3.3 480e-6
-    white_noise ss_hot_3.0 9e-9 white_noise ss_hot_3.3 7e-9}
+    white_noise ss_hot_3.0 10e-9 white_noise ss_hot_3.3 7e-9}
 
 test sizing-judge-worst-first {worst pair gm at 3.0 V and noise at 3.3 V, conditions in file order} {
     judged $conditions $unequal {pair_gm white_noise}
-} {pair_gm unmet 0.00048 ss_hot_3.0 white_noise unmet 9e-09 ss_hot_3.3}
+} {pair_gm unmet 0.00048 ss_hot_3.0 white_noise unmet 1e-08 ss_hot_3.3}
 
 test sizing-judge-worst-reversed {the same with the conditions reversed} {
     judged [lreverse $conditions] $unequal {pair_gm white_noise}
-} {pair_gm unmet 0.00048 ss_hot_3.0 white_noise unmet 9e-09 ss_hot_3.3}
+} {pair_gm unmet 0.00048 ss_hot_3.0 white_noise unmet 1e-08 ss_hot_3.3}
 
 test sizing-judge-worst-swapped {the figures swapped between the conditions} {
     judged $conditions $swapped {pair_gm white_noise}
-} {pair_gm unmet 0.00048 ss_hot_3.3 white_noise unmet 9e-09 ss_hot_3.0}
+} {pair_gm unmet 0.00048 ss_hot_3.3 white_noise unmet 1e-08 ss_hot_3.0}
 
 test sizing-judge-worst-swapped-reversed {swapped figures with the conditions reversed} {
     judged [lreverse $conditions] $swapped {pair_gm white_noise}
-} {pair_gm unmet 0.00048 ss_hot_3.3 white_noise unmet 9e-09 ss_hot_3.0}
+} {pair_gm unmet 0.00048 ss_hot_3.3 white_noise unmet 1e-08 ss_hot_3.0}
 
 test sizing-judge-missing-place {a target without a figure at one of its conditions} {
     refusal {
@@ -463,42 +464,299 @@ test sizing-worse-mirror-word {a word in place of a mirror error} {
     refusal {sizing::worse_mirror {sink abc tail 3.2}}
 } {mirror error of sink is abc, which is no number}
 
-file mkdir build/tests
-# the latched state
+# the hold choice
 
-# Starting offsets of the start deck at every condition, for the counts
-# given; the chosen counts come back afterwards.
-proc start_offsets {counts} {
-    global conditions
-    sizing::passives $conditions
+# The smaller of the noise and settling margins decides. Against 1500 e
+# and 4 us, 4pF at 1200 e and 3 us keeps 0.2 and 8pF at 1000 e and
+# 3.5 us keeps 0.125. With 4pF at 1400 e and 2 us and 8pF at 1000 e and
+# 3 us, they keep 0.067 and 0.25.
+test sizing-choose-hold-settling {the option with the greater settling margin, in both orders} {
+    list [sizing::choose_hold {4pF {noise 1200 settle 3e-6} 8pF {noise 1000 settle 3.5e-6}} 1500 4e-6] \
+        [sizing::choose_hold {8pF {noise 1000 settle 3.5e-6} 4pF {noise 1200 settle 3e-6}} 1500 4e-6]
+} {4pF 4pF}
+
+test sizing-choose-hold-noise {the option with the greater noise margin, in both orders} {
+    list [sizing::choose_hold {4pF {noise 1400 settle 2e-6} 8pF {noise 1000 settle 3e-6}} 1500 4e-6] \
+        [sizing::choose_hold {8pF {noise 1000 settle 3e-6} 4pF {noise 1400 settle 2e-6}} 1500 4e-6]
+} {8pF 8pF}
+
+test sizing-choose-hold-tie {equal options give the first, in both orders} {
+    list [sizing::choose_hold {4pF {noise 1200 settle 3e-6} 8pF {noise 1200 settle 3e-6}} 1500 4e-6] \
+        [sizing::choose_hold {8pF {noise 1200 settle 3e-6} 4pF {noise 1200 settle 3e-6}} 1500 4e-6]
+} {4pF 8pF}
+
+test sizing-choose-hold-noise-past {noise 1 e past the limit against 1 e inside, in both orders} {
+    list [sizing::choose_hold {4pF {noise 1501 settle 2e-6} 8pF {noise 1499 settle 2e-6}} 1500 4e-6] \
+        [sizing::choose_hold {8pF {noise 1499 settle 2e-6} 4pF {noise 1501 settle 2e-6}} 1500 4e-6]
+} {8pF 8pF}
+
+test sizing-choose-hold-settle-past {settling 10 ns past the limit against 10 ns inside, in both orders} {
+    list [sizing::choose_hold {4pF {noise 1000 settle 4.01e-6} 8pF {noise 1000 settle 3.99e-6}} 1500 4e-6] \
+        [sizing::choose_hold {8pF {noise 1000 settle 3.99e-6} 4pF {noise 1000 settle 4.01e-6}} 1500 4e-6]
+} {8pF 8pF}
+
+test sizing-choose-hold-missing {an option without its settling figure} {
+    refusal {sizing::choose_hold {4pF {noise 1200 settle 3e-6} 8pF {noise 1000}} 1500 4e-6}
+} {hold option 8pF has no settle figure}
+
+test sizing-choose-hold-word {a word in place of a noise figure} {
+    refusal {sizing::choose_hold {4pF {noise low settle 3e-6} 8pF {noise 1000 settle 3.5e-6}} 1500 4e-6}
+} {hold option 4pF has no noise figure}
+
+test sizing-choose-hold-empty {no option at all} {
+    refusal {sizing::choose_hold {} 1500 4e-6}
+} {no hold option to choose from}
+
+# the resistor's temperature factor
+
+# 1 - 1.47e-3 x 60 + 2.7e-6 x 3600 = 0.92152 at 85 C, and
+# 1 + 1.47e-3 x 45 + 2.7e-6 x 2025 = 1.07162 at -20 C
+test sizing-temperature-factor {the body's factor at 85 C and -20 C within 0.01%} {
+    list [near [sizing::temperature_factor 85] 0.92152 1e-4] [near [sizing::temperature_factor -20] 1.07162 1e-4]
+} {1 1}
+
+test sizing-temperature-word {a word in place of a temperature} {
+    refusal {sizing::temperature_factor hot}
+} {temperature hot is no number}
+
+# the bus line and the noise total
+
+# kT at 358.15 K is 4.9448e-21 J, and over Cb 2 pF its root is 49.72 uV.
+# Two samples make that 70.32 uV, or 877.8 electrons through Cf 2 pF. The
+# buffer's noise raises it by sqrt(1 + 1.5) to 1387.9 electrons, and
+# Cb / (Cs + Cb) with Cs 4 pF passes a third of it, 462.6 electrons.
+test sizing-bus-charge {the bus line with the buffer's noise within 1% of the hand charge} {
+    list $sizing::buffer_noise [near [sizing::bus_charge 358.15 4e-12 2e-12 2e-12] 462.6 0.01]
+} {1.5 1}
+
+test sizing-noise-terms-total {the total is the root sum of the five terms} {
+    set terms [sizing::noise_terms 358.15 4e-12 2e-12 650 300]
+    set sum 0.0
+    foreach key {hold white flicker bus mux} {
+        set sum [expr {$sum + [dict get $terms $key] ** 2}]
+    }
+    list [lsort [dict keys $terms]] [near [dict get $terms total] [expr {sqrt($sum)}] 1e-12]
+} {{bus flicker hold mux total white} 1}
+
+test sizing-noise-terms-word {a word in place of the white term} {
+    refusal {sizing::noise_terms 358.15 4e-12 2e-12 abc 300}
+} {a noise term is abc, which is no noise contribution}
+
+# node levels of the start deck
+
+test sizing-off-rails-inside {levels just inside both rails pass} {
+    refusal {sizing::off_rails {start_offset 1e-4 level_fold_a -0.09 level_top_a 3.39} 3.3 start_tt_3.3}
+} {accepted}
+
+test sizing-off-rails-high {nodes 0.2 V and 0.11 V above the supply} {
+    list [refusal {sizing::off_rails {level_fold_a 0.3 level_top_a 3.5} 3.3 start_tt_3.3}] \
+        [refusal {sizing::off_rails {level_fold_a 0.3 level_top_a 3.41} 3.3 start_tt_3.3}]
+} {{start_tt_3.3 solved with top_a at 3.5 V, outside the supply} {start_tt_3.3 solved with top_a at 3.41 V, outside the supply}}
+
+test sizing-off-rails-low {a node 0.11 V below ground} {
+    refusal {sizing::off_rails {level_fold_a -0.11 level_top_a 3.05} 3.3 start_tt_3.3}
+} {start_tt_3.3 solved with fold_a at -0.11 V, outside the supply}
+
+test sizing-off-rails-none {figures without any node level} {
+    refusal {sizing::off_rails {start_offset 1e-4} 3.3 start_tt_3.3}
+} {start_tt_3.3 printed no node levels}
+
+# the gain curve of the gain deck
+
+proc gain_rows {gains} {
+    set rows {}
+    foreach frequency {100 1e3 1e4 1e5 1e6} gain $gains {
+        lappend rows [dict create frequency $frequency gain_db $gain]
+    }
+    return $rows
+}
+
+test sizing-falling-gain {a gain that only falls passes, a rise below 1 kHz is left alone} {
+    list [refusal {sizing::falling_gain [gain_rows {80 80.4 80.3 60 40}] gain_run}] \
+        [refusal {sizing::falling_gain [gain_rows {70 80 80 60 40}] gain_run}]
+} {accepted accepted}
+
+test sizing-falling-gain-rise {rises of 0.6 dB and of 20 dB above 1 kHz} {
+    list [refusal {sizing::falling_gain [gain_rows {80 80 79 79.6 40}] gain_run}] \
+        [refusal {sizing::falling_gain [gain_rows {80 80 60 80 40}] gain_run}]
+} {{gain_run: the gain rises to 79.6 dB at 1e5 Hz} {gain_run: the gain rises to 80 dB at 1e5 Hz}}
+
+test sizing-falling-gain-within {a rise of 0.4 dB above 1 kHz passes} {
+    refusal {sizing::falling_gain [gain_rows {80 80 79 79.4 40}] gain_run}
+} {accepted}
+
+test sizing-falling-gain-missing {a curve without its gain column, and one below 1 kHz only} {
+    list [refusal {sizing::falling_gain {{frequency 1e4 phase 80}} gain_run}] \
+        [refusal {sizing::falling_gain {{frequency 10 gain_db 80} {frequency 100 gain_db 80}} gain_run}]
+} {{gain_run wrote no gain_db} {gain_run wrote no gain above 1 kHz}}
+
+test sizing-internal-nodes {the nodes of three device lines that are no ports} {
+    sizing::internal_nodes [join {
+        ".subckt cell in out vdd vss"
+        "XM1 mid in vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1"
+        "XM2 out mid vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1"
+        "XR1 mid tap vss sky130_fd_pr__res_xhigh_po W=1.41 L=10"
+        ".ends cell"} \n]
+} {mid tap}
+
+file mkdir build/tests
+sizing::passives $conditions
+
+# Runs a script with some counts changed and gives the chosen ones back.
+proc with_counts {counts script} {
     set chosen $sizing::counts
     set sizing::counts [dict merge $chosen $counts]
-    set decks [dict create]
-    foreach condition $conditions {
-        dict set decks start_[dict get $condition name] [sizing::deck ota_start [list \
-            @header@ [sizing::header $condition] @netlist@ [sizing::ota_netlist] \
-            @reference@ $sizing::reference_current @vref@ $sizing::vref \
-            @nodeset@ [sizing::latch_nodeset $condition]]]
+    try {
+        uplevel 1 $script
+    } finally {
+        set sizing::counts $chosen
     }
-    set sizing::counts $chosen
+}
+
+# the tail's share
+
+# 60 uA of sinks under an 80 uA tail, whose bias replicas come out whole
+set short_sinks {tail 16 sink 12 cascode_n 4 cascode_p 8 source_p 8 guard 0}
+
+test sizing-netlist-tail-fours {a tail of 14 fingers} {
+    refusal {with_counts {tail 14} {sizing::ota_netlist}}
+} {the tail has 14 fingers, which is no multiple of four}
+
+test sizing-netlist-quarter {a quarter of 16 tail fingers is 4 device lines, the whole tail 16} {
+    with_counts $short_sinks {
+        lmap share {0.25 1} {llength [regexp -all -line -inline {^Xtail_\d+ } [sizing::ota_netlist $share]]}
+    }
+} {4 16}
+
+test sizing-netlist-fraction {a share of 16 fingers that leaves a fraction} {
+    refusal {with_counts $short_sinks {sizing::ota_netlist 0.3}}
+} {16 tail fingers give no whole number at a share of 0.3}
+
+test sizing-netlist-counts-back {the chosen counts come back after a refusal} {
+    set chosen $sizing::counts
+    refusal {with_counts {tail 14} {sizing::ota_netlist}}
+    expr {$sizing::counts eq $chosen}
+} {1}
+
+# the resistor's companion noise
+
+# sqrt(4 k T R) = sqrt(4 x 1.380649e-23 J/K x 300.15 K x 25.56 kOhm)
+# = sqrt(4.237e-16 V^2/Hz) = 20.6 nV/rtHz
+set hand_resistor [expr {sqrt(4 * 1.380649e-23 * 300.15 * 25.56e3)}]
+
+# Output noise density at 1 kHz of one 25.56 kOhm res_xhigh_po at tt and
+# 27 C, driven by a noiseless AC current, with or without its companion.
+# The resistor's body and the companion's reference are vss.
+proc companion_density {run noise} {
+    global conditions
+    set condition [sizing::condition $conditions tt_3.3]
+    set kept $sizing::resistances
+    dict set sizing::resistances companion_check 25.56
+    try {
+        set lines [sizing::resistors check 1 companion_check node 0 $noise]
+    } finally {
+        set sizing::resistances $kept
+    }
+    set deck [join [list "one res_xhigh_po on an AC current" [sizing::ota_header $condition 1] \
+        "Vvss vss 0 0" {*}$lines "Iin node 0 dc 0 ac 1" ".noise v(node) Iin lin 1 1e3 1e3" \
+        .control "set num_threads=1" run "setplot noise1" "print onoise_spectrum" \
+        {echo "sizing run complete"} .endc .end] \n]
+    set folders [sizing::run_decks [dict create $run $deck]]
+    return [sizing::figure [sizing::log_figures $folders $run] onoise_spectrum $run]
+}
+
+# A copy of sizing/ota.tcl under build/tests with a deliberate test bug
+# applied. The product is never patched.
+proc planted_ota {name patch} {
+    set copy [file normalize build/tests/$name]
+    file delete -force $copy
+    file mkdir $copy/sizing
+    file copy sizing/ota.tcl $copy/sizing
+    if {[catch {exec patch -s -d $copy -p1 < $patch} output]} {
+        error "$patch does not apply: $output"
+    }
+    return $copy/sizing/ota.tcl
+}
+
+test sizing-companion-noise {a 25.56 kOhm resistor with its companion within 5% of sqrt(4 k T R)} {
+    set density [companion_density companion 1]
+    puts "resistor noise with the companion: [format %.4g $density] V/rtHz, hand [format %.4g $hand_resistor] V/rtHz"
+    list [near $hand_resistor 20.6e-9 0.002] [near $density $hand_resistor 0.05]
+} {1 1}
+
+test sizing-companion-absent {the kit's resistor alone stays under 5 nV/rtHz} {
+    set density [companion_density bare 0]
+    puts "resistor noise without the companion: [format %.4g $density] V/rtHz"
+    expr {$density < 5e-9}
+} {1}
+
+test sizing-companion-double {a companion of twice the resistance and half the transconductance misses by more than 5%} {
+    set copy [planted_ota companion_double tests/cases/sizing_companion_double.patch]
+    uplevel #0 [list source $copy]
+    try {
+        set density [companion_density companion_double 1]
+    } finally {
+        uplevel #0 {source sizing/ota.tcl}
+        set sizing::bank_netlist build/extracted/injection_bank.spice
+    }
+    puts "resistor noise with the doubled companion: [format %.4g $density] V/rtHz"
+    list [near $density $hand_resistor 0.05] [near $density [expr {$hand_resistor / sqrt(2)}] 0.05]
+} {0 1}
+
+test sizing-companion-restored {the real companion is back after the planted one} {
+    lindex [sizing::companion check node 0 vss 25560.0] 0
+} {Rcompanion_check companion_check vss {25560.0 * resistor_factor}}
+
+# the latched state
+
+# Starting offsets of the start deck at every condition for the counts
+# given, or the refusal of the first run that solved outside the supply.
+proc start_offsets {counts} {
+    global conditions
+    set decks [with_counts $counts {
+        set decks [dict create]
+        foreach condition $conditions {
+            dict set decks start_[dict get $condition name] \
+                [sizing::start_deck $condition [sizing::header $condition] [sizing::ota_netlist]]
+        }
+        set decks
+    }]
     set folders [sizing::run_decks $decks]
     set offsets {}
     foreach condition $conditions {
         set run start_[dict get $condition name]
-        lappend offsets [dict get [sizing::log_figures $folders $run] start_offset]
+        set found [sizing::log_figures $folders $run]
+        if {[catch {sizing::off_rails $found [dict get $condition vdd] $run} message]} {
+            return $message
+        }
+        lappend offsets [sizing::figure $found start_offset $run]
     }
     return $offsets
 }
 
+# conditions that stay latched, or the refusal that start_offsets gave
 proc latched {offsets} {
-    llength [lmap offset $offsets {if {abs($offset) <= 0.01} continue; set offset}]
+    set count 0
+    foreach offset $offsets {
+        if {![sizing::number $offset]} {
+            return $offsets
+        }
+        if {abs($offset) > 0.01} {
+            incr count
+        }
+    }
+    return $count
 }
 
-test sizing-latch-sinks-short {sinks of 60 uA under an 80 uA tail keep a latched state} {
-    expr {[latched [start_offsets {tail 16 sink 12 cascode_n 4 cascode_p 8 source_p 8}]] > 0}
-} {1}
+# From the latched nodeset these sinks solve back to the normal state at
+# every condition, with every node inside the supply. Started without the
+# sinks' sources in the nodeset, ss_cold_3.3 solves latched but with
+# sink_b_source at 122 kV, which off_rails refuses.
+test sizing-latch-sinks-short {sinks of 60 uA under an 80 uA tail, without guards, leave the latched state at every condition} {
+    latched [start_offsets $short_sinks]
+} {0}
 
-test sizing-latch-chosen {the chosen sinks, above the tail, leave it at every condition} {
+test sizing-latch-chosen {the chosen sinks leave it at every condition} {
     latched [start_offsets {}]
 } {0}
 

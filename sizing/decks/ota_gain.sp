@@ -6,14 +6,19 @@ Vsupply vdd 0 {vdd}
 Ibias ibias 0 @reference@u
 @nodeset@
 Vinp inp 0 @vref@
-* the servo closes at DC only, and the AC drive reaches inm alone
-Ltie inm servo 1e9
+* The servo closes at DC only, through a pole at 0.16 pHz, and the AC
+* drive sits in series with it. A servo through a large inductor with a
+* large drive capacitor leaves the AC matrix so ill-conditioned that false
+* 0 dB points appear between 100 kHz and 10 MHz.
 Eservo servo 0 value={@vref@ + v(out) - @level@}
-Cdrive inm drive 1e3
-Vdrive drive 0 dc 0 ac 1
+Rservo servo filtered 1e9
+Cservo filtered 0 1e3
+Vdrive inm filtered dc 0 ac 1
 Cload out 0 @load@
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let offset = v(inm) - @vref@
 let pair_gm = @m.xota.xpair_a_0.msky130_fd_pr__pfet_g5v0d10v5[gm]
@@ -36,6 +41,7 @@ let phase = cph(out) * 180 / pi
 meas ac dc_gain_db find gain_db at=10
 meas ac ugf when gain_db=0
 meas ac phase_margin find phase when gain_db=0
+wrdata gain.txt gain_db
 echo "sizing run complete"
 .endc
 .end

@@ -11,6 +11,7 @@ set num_threads=1
 op
 let start_offset = v(out) - v(inp)
 print start_offset
+@levels@
 echo "sizing run complete"
 .endc
 .end

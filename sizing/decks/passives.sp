@@ -6,8 +6,11 @@ Vfeedback feedback 0 dc 0 ac 1
 XCfeedback feedback 0 sky130_fd_pr__cap_mim_m3_1 W=@feedback_side@ L=@feedback_side@
 Vinjection injection 0 dc 0 ac 1
 XCinjection injection 0 sky130_fd_pr__cap_mim_m3_1 W=@injection_side@ L=@injection_side@
-Vhold hold 0 dc 0 ac 1
-XChold hold 0 sky130_fd_pr__cap_mim_m3_1 W=@hold_side@ L=@hold_side@
+@holds@
+* the extracted injection bank with its bottom plates and shield at VSS
+.include @bank@
+Vbank bank 0 dc 0 ac 1
+Xbank bank 0 0 0 0 0 0 0 0 0 injection_bank
 .control
 set num_threads=1
 op
@@ -16,8 +19,9 @@ print resistance
 ac lin 1 1e6 1e6
 let feedback_unit = abs(imag(i(Vfeedback))) / (2 * pi * 1e6)
 let injection_unit = abs(imag(i(Vinjection))) / (2 * pi * 1e6)
-let hold_capacitor = abs(imag(i(Vhold))) / (2 * pi * 1e6)
-print feedback_unit injection_unit hold_capacitor
+let bank = abs(imag(i(Vbank))) / (2 * pi * 1e6)
+print feedback_unit injection_unit bank
+@hold_lines@
 echo "sizing run complete"
 .endc
 .end

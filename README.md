@@ -37,6 +37,8 @@ So `make` and `make test` succeed on an open sign-off. Read the last line and `s
 | `make check-layout` | runs the project's layout check (closed guard rings, end dummies of pairs and mirrors) on every built GDS |
 | `make coupling` | extracts input_pair, fold_mirror and load_mirror and compares the couplings of each matched pair of nets |
 | `make sizing` | runs the integrator's sizing study and rewrites `doc/sizing.rst` and `sizing/sizes.spice` |
+| `make folding` | sizes and runs three ways of folding the OTA and rewrites `doc/folding.rst`; it runs outside CI |
+| `make row-timing` | times one row window of the sized OTA in its integrator at tt and ss hot, for the CI projection in `doc/ci.rst` |
 | `make test` | runs the project's own tests, the layout check and then the same sign-off |
 
 `make test` ends its own tests with a line `N passed, N failed`. Among them it runs the sizing study again into build/ and fails when the committed page or sizes file differs from that run, so both must be rewritten with `make sizing` and committed whenever the study's sources change. The study runs two ngspice processes at a time unless `SIZING_JOBS` says otherwise. CI runs `.ci/run`, which installs what it needs, calls `make test` and prints `signoff/pending`.
@@ -71,7 +73,7 @@ The parameters of each primitive and the requests that it refuses are listed in 
 | sizing | the integrator's sizing study, its decks, its choices and the sizes file that it writes |
 | signoff | the sign-off configuration, the locked specification and the open items |
 | scripts | the layout check |
-| doc | primitives, layout check, design review, sizing study and CI time |
+| doc | primitives, layout check, design review, sizing study, folding schemes and CI time |
 | tests | the project's own tests, with their inputs in tests/cases and planted faults in tests/faults |
 
 Everything under build/ is made from source and is never committed. The locked specification `signoff/column.limits.toml` is a copy of the project's lock and is never edited here.
