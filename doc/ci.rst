@@ -47,3 +47,55 @@ a fresh Magic, took 26 s in CI. Of the 401 s, the specification rows took
 Of the 793 s, the specification rows took 324 s and the planted faults 51 s.
 The sizing study's reproduction check, which reruns ``make sizing`` into
 build/, took 341 s on two cores when run alone in the same clone.
+
+Bench projection
+----------------
+
+``make row-timing`` times one run of the sized OTA in its integrator over a row
+window and projects from it what the five channel benches will cost in CI. The
+figures below come from ``make row-timing`` at 82471b7.
+
+The deck, ``sizing/decks/row_window.sp``, holds the OTA in its integrator at
+Cin 10 pF with the 2 pF feedback capacitance, the extracted injection bank, a
+kit transmission gate for reset and the AFT branch at the chosen hold option's
+noise setting, 200 kOhm on 4 pF. It runs the plan's phases from reset to the
+after sample, with a 1 pF test capacitor that moves the output by about 1 V,
+over 20 us at most 5 ns a step (4,000 points). Each condition ran once on one
+ngspice thread, timed as user plus system CPU. A second run of the same deck,
+with the transient replaced by an operating point, gives the loading, and the
+transient is the difference. The typical condition runs at 3.0 V, where the
+mismatch samples run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - CPU total (s)
+     - Loading and operating point (s)
+     - Transient (s)
+     - Transient CPU per simulated us (s)
+     - 250 bench runs, CPU minutes
+     - 250 bench runs, minutes on two cores
+   * - tt_3.0
+     - 5.58
+     - 1.00
+     - 4.58
+     - 0.229
+     - 27.1
+     - 13.5
+   * - ss_hot_3.0
+     - 5.30
+     - 1.18
+     - 4.12
+     - 0.206
+     - 25.5
+     - 12.8
+
+The projection takes each bench run to simulate one such window and each row
+bench run two, the warm-up row and the measured row up to the channel's
+readout slot. At either condition the bench runs stay well inside the 84 CPU
+minutes that the plan leaves for them. The loading is low because the sizing
+header leaves out the kit's legacy discrete models, and a bench that loads the
+kit's whole section pays more on every run. A bench that adds the BEF path,
+the pixel model or the output stages also costs more for each microsecond
+simulated.

@@ -4,8 +4,9 @@ Design review table
 
 This document holds the findings of *Design review of the channel plan*, with
 the fixes that *Column readout channel and layout primitives* now carries,
-including the review's later findings 13 to 24 and findings 25 to 29 of the
-integrator's sizing study. Every row names the bench, spec row, run or check
+including the review's later findings 13 to 24, findings 25 to 29 of the
+integrator's sizing study and findings 30 to 34 and 40 to 44 of the review of
+the study's results and of the revised plan. Every row names the bench, spec row, run or check
 that covers it, marked "planned" where that part is not built yet, and the row
 of ``signoff/pending`` that keeps it open. Only the layout primitives
 (differential pair, cascode mirror, capacitor array, transmission gate and
@@ -173,207 +174,21 @@ The fix column ends with the sections of the plan that carry the fix.
      - The input pair works in weak or moderate inversion with a gm/Id of at
        least 20 V⁻¹, so gm follows the tail current. The design is not made
        weaker to let the fault fail (*Integrator*, *Budgets*).
-     - The settling transient of the sizing study (``make sizing`` at ed3d3e3) with the tail cut
-       to a quarter settles in 4.29 µs at ss, -20 °C, Cin 30 pF and 25 kΩ,
-       inside the 5 µs of the row, against 1.92 µs for the sized tail. At
-       these sizes the planned fault would therefore pass the settling row
-       (finding 29). The fault entry is planned, open under
-       ``unbuilt:fault:tail_quarter`` and ``column:spec:settling``.
-
-Later findings
-==============
-
-Findings 13 to 24 came after the first review. Findings 13 to 16 come from a
-second reading of the plan, 17 to 21 from single-device sweeps and from runs
-on the extracted first cells with mismatch, and 22 to 24 from arithmetic and a
-behavioural model of the integrator. The plan carries each fix, and no limit
-or corner was eased. Where a part is not built, the covering test is marked
-planned and the fix is the rule that the part must follow.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 8 30 28
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix in the design
-     - Covering test
-   * - 13
-     - No bench read a bright channel through the precharge buffer and mux.
-       A buffer that clips at 2.0 V at VDD 3.0 V leaves its line at 2.0 V,
-       and MUX with 4 pF of hold capacitance ends it at 2.33 V for a held
-       level of 2.5 V, 8% of full scale low, while every row passed.
-     - Serious
-     - Linearity is measured on the bus lines after PC and MUX for all 11
-       charges, each line starting at the opposite end of the range to its
-       held level, against the unchanged limit of 0.1% (*Verification*).
-     - Linearity bench read at the bus lines at every corner (planned).
-       Open under ``column:spec:linearity`` and ``unbuilt:cell:precharge``.
-   * - 14
-     - The row bench searched the injection code with the bus at full scale
-       and reported the residual in the same state, so a buffer memory error
-       of 90 mV, 30 mV after MUX, was trimmed away, and a dark channel read
-       after another dark one would show -30 mV.
-     - Serious
-     - The code is searched with the bus starting at the dark level and then
-       held, and the residual of larger magnitude with the bus starting dark
-       and starting at full scale is reported (*Verification*).
-     - Row bench, spec rows offset and offset_mc (planned). Open under
-       ``column:spec:offset`` and ``column:spec:offset_mc``.
-   * - 15
-     - One code serves every channel of a chip, because the channel has no
-       code latch, but the row bench searched a code for each mismatch
-       sample. Channels at +30 mV and -30 mV each trimmed to about ±2.5 mV,
-       while one shared code leaves them 60 mV apart.
-     - Serious
-     - The code is searched once for each corner and supply on the netlist
-       without mismatch and held for all mismatch samples (*Integrator*).
-     - Row bench over the mismatch samples, spec row offset_mc (planned).
-       Open under ``column:spec:offset_mc``.
-   * - 16
-     - The comparator was judged only at mid range, where its complementary
-       input pairs average their offsets. With 6 mV at 3σ in each pair the
-       mid-range offset is 4.2 mV, near VREF only the PMOS pair conducts, and
-       a comparator with a dead PMOS pair could pass.
-     - Serious
-     - In every sample the slow ramp runs around 0.5 V, 1.5 V and 2.5 V, the
-       offset of largest magnitude is reported with its sign, and a level
-       without a trip fails (*Verification*).
-     - Comparator bench, spec row comparator_offset (planned). Open under
-       ``unbuilt:cell:comparator``.
-   * - 17
-     - The plan asked for a gm/Id of at least 20 V⁻¹ in the input pair, but
-       pfet_g5v0d10v5 at W/L = 800 gives 16.4 V⁻¹ to 18.5 V⁻¹ at 85 °C, and
-       20 V⁻¹ at 85 °C needs a W/L of about 5000.
-     - Moderate
-     - The pair is sized for 500 µS at ss and 85 °C, with margin, at the
-       gm/Id that the device gives, which takes a tail of 55 µA to 62 µA. The
-       OTA's budget rises to 170 µA and the channel's to 250 µA, against
-       300 µA (*Integrator*, *Budgets*).
-     - The device tables of the sizing study (``make sizing`` at ed3d3e3). At 35 µA a side the
-       tables ask for 21 fingers of 10 µm by 1 µm on each side for 500 µS
-       at ss and 85 °C, and the chosen 24 fingers give a gm/Id of
-       14.7 V⁻¹ there. The transistor-level OTA gives 513 µS at that corner.
-       Spec row current is planned, open under ``column:spec:current``.
-   * - 18
-     - The first folding sinks, 16 one-finger devices of 8 µm by 2 µm at
-       40 µA, had 470 µS to 554 µS of gm, about the pair's, so with the
-       kit's NMOS thermal factor of about 1.3 the pair and sinks alone gave
-       about 12.5 nV/√Hz at 85 °C against 10.
-     - Serious
-     - The sinks are long and in strong inversion, with a gm well under half
-       the pair's, and degenerated where the 0.5 V output floor allows. The
-       noise row still closes at 12.5 nV/√Hz, about 1310 e, so this is
-       margin rather than a lost row (*Integrator*).
-     - The operating points of the sizing study (``make sizing`` at ed3d3e3). The sinks are
-       degenerated by 20 kΩ a finger, but with 0.26 V to 0.35 V at the
-       folding nodes their degenerated gm is still 0.81 of the pair's at ff
-       and 85 °C, against the study's reading of "well under half" as 0.4
-       (finding 28). The OTA's noise figure and the noise bench are planned,
-       open under ``column:spec:noise``. The fold_mirror of this release
-       does not follow the study's sizes yet.
-   * - 19
-     - The mirror ratio rows ran without mismatch. With 30 seeds at 27 °C the
-       fold mirror's outputs were off by 2.4% at 1σ, worst -7.4%, and the
-       load mirror's by 1.75%, worst -4.35%, because each reference was one
-       small unit.
-     - Serious
-     - The mirror ratio rows also run 40 mismatch samples judged at 3σ, and
-       the reference devices get the area that the 1% ratio budget needs
-       (*Integrator*).
-     - Spec rows fold_mirror_ratio_mc and load_mirror_ratio_mc, 40 samples
-       at tt judged at 3σ, beside the corner rows, with the fold outputs swept
-       from 0.35 V. load_mirror meets its row with six reference fingers of
-       24 µm by 19.5 µm. fold_mirror reaches -1.60% and +1.65% extracted with
-       two reference fingers of 24 µm by 11.5 µm, and its row stays unmet.
-       Four recorded attempts in ``doc/attempts`` show that the row is met
-       only by a cell 1.34 mm tall, so the row is printed as a stretch row
-       with those records. The ``[[spec]]`` rows are in
-       ``signoff/column.toml``.
-   * - 20
-     - The first pair and mirror straps were not mirrored. Extracted,
-       drain_a to source was 36.5 fF against 29.0 fF for drain_b, and
-       drain_b to gate_a 7.6 fF against 1.0 fF for drain_a to gate_b.
-     - Moderate
-     - The two nets of a matched pair get straps at mirrored offsets, so each
-       sees the same wiring (*Layout primitives*).
-     - ``tests/coupling.tcl`` in ``make test``, on the netlists that
-       ``signoff extract`` writes for input_pair, fold_mirror and load_mirror,
-       with the tolerance and its reason under *Matched wiring* in
-       ``doc/primitives.rst``. The pair's largest difference is now 0.02 fF,
-       and drain_b to gate_a meets drain_a to gate_b at 1.11 fF and 1.09 fF.
-   * - 21
-     - The bench checks compared copies of the pair and mirror benches with
-       figures pasted into them, so a sign flip of the pair bench's gate
-       drive and a mirror ratio of 4 in place of 8 both left them passing.
-     - Serious
-     - Each second-route check runs the bench that signoff runs, through
-       ``signoff sim``, and compares its live figure with the second route
-       (*Verification*).
-     - ``tests/bench_checks.tcl`` in ``make test``, with two deliberate test
-       bugs, ``tests/cases/bench_pair_sign.patch`` and
-       ``tests/cases/bench_mirror_ratio.patch``, each applied to a copy and
-       each making its check fail.
-   * - 22
-     - During the transfer the AFT branch, R and 4 pF, and 6.2 pF of unused
-       feedback units on the output loaded the OTA. The branch forms a slow
-       mode Ch(R + 1/(gm·β)), which at 200 kΩ, ss, -20 °C and Cin 30 pF
-       lasts 1.27 µs and starts at 8.9%, so settling to 0.1% took 5.7 µs,
-       and 4.4 µs to 4.6 µs at 100 kΩ against the plan's 3.5 µs.
-     - Serious
-     - Unused feedback bits leave the output as well as the summing node.
-       Rows are judged at named hold settings, settling at Cin 30 pF and
-       25 kΩ at the integrator output and the AFT hold capacitor, noise and
-       linearity at Cin 10 pF and 100 kΩ, and the settling budget counts the
-       slow mode at 4.2 µs in all (*Integrator*, *Budgets*).
-     - LVS of feedback_bank, whose schematic has select switches on both
-       plates of every bit, and spec row hold_switch_ron, whose limit of a
-       tenth of 25 kΩ keeps the slow mode within 10%. The sizing study
-       (``make sizing`` at ed3d3e3) estimates 1.57 µs at ss, -20 °C, Cin 30 pF and 25 kΩ, with
-       the slow mode starting at 45% of the step and taking 1.43 µs to
-       0.1%, and its transistor-level transient settles the output and the
-       AFT hold capacitor in 1.92 µs. The settling bench and the
-       tail_quarter fault are planned, open under ``column:spec:settling``
-       and ``unbuilt:fault:tail_quarter``.
-   * - 23
-     - The noise budget took the hold resistor at its cold value with hot
-       kT, and counted 1.2 pF for the injection bank, while the kit's
-       smallest MIM unit of 2 µm by 2 µm gives 2.4 pF to 2.9 pF for 255
-       units. At ff and 85 °C the white term is about 970 e at 10 nV/√Hz,
-       and the MUX switch's noise adds about 620 e, about 1410 e in all
-       against 1500.
-     - Moderate
-     - The budget is taken at ff and 85 °C with the real bank and the MUX
-       term, the OTA white-noise target is 8 nV/√Hz for about 1290 e in all,
-       and VINJ lies between 0.52 V and 0.89 V so that 2 µm units meet both
-       the step and the range (*Integrator*, *Budgets*).
-     - Spec rows injection_step and injection_range at VINJ 0.7 V on the
-       extracted injection_bank, at every corner and both supplies. The
-       injection bench's own measure of the bank's load on the summing node
-       gives 2.52 pF at ff to 3.47 pF at ss, above the plan's 2.9 pF at
-       capacitor high (``doc/primitives.rst``). The noise split of the
-       sizing study (``make sizing`` at ed3d3e3) puts 255 units of the kit's 2 µm MIM capacitor on
-       the summing node and takes the budget at ff and 85 °C, with the hold
-       resistor at its low corner. The noise bench at ff hot is planned,
-       open under ``column:spec:noise``.
-   * - 24
-     - Each sign-off run is one sample and keeps its mismatch, so a bisection
-       over 8 code bits at every corner and sample would add about 33 CPU
-       minutes and take CI past 60 minutes on two cores.
-     - Moderate
-     - Codes are found on the netlist without mismatch by two runs and an
-       interpolation, written by a make target into a committed table, and
-       confirmed by the corner rows (*Integrator*, *CI budget*).
-     - CI time on two cores, recorded in ``doc/ci.rst`` with each bench, and
-       the corner rows' code check on the row bench (planned). Open under
-       ``column:spec:offset``.
+     - The settling transients of the sizing study at every condition. With
+       an exact quarter of the tail the integrator settles in 4.76 µs to
+       6.86 µs at Cin 30 pF and 25 kΩ, against 1.85 µs to 2.61 µs for the
+       sized tail, so the planned fault fails the settling row at every
+       corner but ff_cold (findings 29 and 31). The fault entry is planned,
+       open under ``unbuilt:fault:tail_quarter`` and ``column:spec:settling``.
 
 Findings of the sizing study
 ============================
 
-Findings 25 to 29 come from the runs of the sizing study (``make sizing`` at ed3d3e3), whose
-figures are in ``doc/sizing.rst``. No limit or target was eased.
+Findings 25 to 29 came from the first runs of the sizing study, and findings
+30 to 34 and 40 to 44 from a review of its results and of the revised plan.
+The figures below are those of ``make sizing`` and ``make folding`` at
+82471b7, printed in *Integrator sizing study* and *Folding schemes*, unless a
+row names another run. No limit or target was eased.
 
 .. list-table::
    :header-rows: 1
@@ -385,17 +200,22 @@ figures are in ``doc/sizing.rst``. No limit or target was eased.
      - Fix in the design
      - Covering test
    * - 25
-     - With sinks of 60 µA under a tail of 80 µA, a fully steered pair
-       lifts its folding node to the tail and the output stage turns off.
-       The OTA in unity feedback at VREF then has a second operating point,
-       2.33 V off its input at ss, -20 °C and 3.3 V.
+     - With sinks of 60 µA under a tail of 80 µA, the start run found the
+       OTA in unity feedback at VREF 2.33 V off its input at ss, -20 °C and
+       3.3 V. That operating point holds a sink's source at 122 kV. The
+       kit's res_xhigh_po loses resistance as the voltage across it grows,
+       and turns negative beyond about 100 V, so ngspice finds a solution
+       there. A run of the same netlist with plain resistors of the same
+       value, which is not kept, found no such state at any condition.
      - Serious
-     - Each sink carries 80 µA against a tail of 70 µA, so the OTA's current
-       is twice a sink's, 160 µA.
-     - Target start of the sizing study, which solves the OTA in unity
-       feedback from the latched state at every condition, and the tests
-       sizing-latch-sinks-short and sizing-latch-chosen in
-       ``tests/sizing_tests.tcl``.
+     - The start run prints every internal node and refuses a solution with
+       a node outside the supply, and starts the sinks' sources at their
+       level. The sinks carry 65 µA under a tail of 100 µA, and an NMOS
+       diode on each folding node takes a steered pair's excess current, so
+       the pair and the tail stay in saturation.
+     - Target start at every condition, and the tests
+       sizing-latch-sinks-short, sizing-latch-chosen and sizing-off-rails-*
+       in ``tests/sizing_tests.tcl``.
    * - 26
      - pfet_g5v0d10v5 cascodes of 1.5 µm or 2 µm length carry an
        impact-ionisation substrate current. With 2 µm it is about 76 nA a
@@ -410,43 +230,139 @@ figures are in ``doc/sizing.rst``. No limit or target was eased.
      - The gain profile of the sizing study at every condition and output
        level.
    * - 27
-     - The plan has res_xhigh_po fall by about 15% from 27 °C to 85 °C and
-       rise by about 12% at -20 °C. The kit's model gives 34.51 kΩ at 85 °C
-       and 34.52 kΩ at -20 °C for the same resistor at ss, so only the
-       resistor corner moves the hold bandwidth in simulation.
+     - The kit's res_xhigh_po shows no temperature change in simulation
+       (34.51 kΩ at 85 °C and 34.52 kΩ at -20 °C for one resistor at ss).
      - Moderate
-     - None in the design. The noise budget stays at ff and 85 °C, where the
-       resistor corner is low, and settling at ss and -20 °C.
-     - The passives run of the sizing study at every condition.
+     - Corrected by finding 31.
+     - The passives run and the resistor temperature table of the sizing
+       study.
    * - 28
-     - With the sinks carrying more than the tail and 0.26 V to 0.35 V at the
-       folding nodes, the degenerated sinks give more white noise than the
-       pair. The OTA's input-referred white noise is 10.6 nV/√Hz at ff and
-       85 °C against 8 nV/√Hz, and its degenerated sink gm is 0.81 of the
-       pair's. The budget still totals 1418 e against 1500 e.
+     - The first sizes gave 10.6 nV/√Hz at ff and 85 °C against 8, with the
+       degenerated sink gm at 0.81 of the pair's.
      - Moderate
-     - Open. Sinks that carry less than the tail need another guard against
-       the state of finding 25, and more degeneration needs headroom that
-       the 0.5 V output floor does not leave.
+     - Corrected by findings 30 and 40, which set the target at 9 nV/√Hz
+       with resistor noise counted. Sinks under the tail leave each output
+       branch 15 µA, and the OTA gives 8.09 nV/√Hz at ff_hot_3.0 with a
+       degenerated sink gm of 0.367 of the pair's.
      - Targets white_noise, sink_ratio and noise_total of the sizing study.
        The noise row and its bench are planned, open under
        ``column:spec:noise``.
    * - 29
-     - With the tail cut to a quarter, the sized integrator settles in
-       4.29 µs at ss, -20 °C, Cin 30 pF and 25 kΩ, inside the 5 µs of the
-       settling row, so the planned tail_quarter fault would pass that row.
+     - The quarter-tail integrator settled in 4.29 µs at ss and -20 °C, so
+       the fault seemed to pass the settling row.
      - Moderate
-     - Open for the integrator's issue. The design is not made weaker so
-       that the fault fails.
-     - The settling transients of the sizing study. Open under
-       ``unbuilt:fault:tail_quarter``.
+     - Corrected by finding 31.
+     - The settling transients of the sizing study.
+   * - 30
+     - The kit's res_xhigh_po gives no thermal noise in ngspice, since its
+       body is an expression of its own voltage. A 25.56 kΩ unit reads
+       1.50 nV/√Hz across itself at 27 °C against 20.58 nV/√Hz. The
+       sizes of ed3d3e3 give 12.53 nV/√Hz at ff_hot_3.0 with their
+       resistors' noise counted, in a run that is not kept, against 10.6.
+     - Serious
+     - Every noise deck of the study gives each res_xhigh_po a companion,
+       a plain resistor of the corner's value on an open node driving a
+       transconductance of 1/R across the kit resistor. It adds 4kT/R and
+       nothing at DC. The OTA target is 9 nV/√Hz with resistor noise
+       counted.
+     - The tests sizing-companion-noise (20.66 nV/√Hz against 20.58),
+       sizing-companion-absent and sizing-companion-double, whose planted
+       companion of twice the resistance reads 29% low and fails.
+   * - 31
+     - With no temperature coefficient in simulation the slowest settling is
+       at the hot corners, which the study did not settle. Its quarter was
+       4 of 14 tail fingers.
+     - Serious
+     - The study settles the integrator at every condition, for the design
+       and for an exact quarter of the tail, which has 20 fingers. The
+       model's tc1 and tc2 of the body are carried through the 200 kΩ
+       setting's noise bandwidth and 7 RC settle time in a second column.
+       At 85 °C they lower the setting by 7.8%, at -20 °C they raise it by
+       7.2%, and the 7 RC time at ss_cold with them is 7.73 µs against the
+       plan's 8 µs track phase.
+     - Targets settling and quarter_settling at every condition, and the
+       resistor temperature table of the sizing study. The test
+       sizing-temperature-factor checks the factor against its hand value.
+   * - 32
+     - The budget left out the precharge buffers' own noise on their bus
+       lines.
+     - Moderate
+     - The bus term counts the line's kT/Cb with 1.5 kT/Cb more for the
+       buffer, 483 e at ss_hot_3.0 against the plan's 480 e.
+     - The study's noise budget and the test sizing-bus-charge. The buffer's
+       own noise figure is planned, open under ``unbuilt:cell:precharge``.
+   * - 33
+     - The plan judged noise at the 100 kΩ setting and counted one sample
+       of the OTA's white noise.
+     - Serious
+     - The study judges the budget at the 200 kΩ setting after CDS, with
+       the OTA's noise weighted for two samples, and prints the 100 kΩ
+       setting beside it for the datasheet.
+     - Target noise_total and the noise budget table of the sizing study.
+   * - 34
+     - The summing node's injection bank was taken from its schematic
+       units, 1.92 pF at ff, where the extracted bank gives 2.52 pF.
+     - Moderate
+     - The passives run and the integrator decks include the extracted
+       injection_bank netlist with its bottom plates at VSS. It loads the
+       summing node with 2.52 pF at ff_hot and 3.47 pF at ss_hot.
+     - The passives run of the sizing study, which ``make sizing`` gives
+       the bank extracted from its layout.
+   * - 40
+     - The budget was taken at capacitor low, where every kT/C term through
+       Cf is smallest.
+     - Serious
+     - The budget is printed at every condition and at the crossing of ss,
+       85 °C, resistor low and capacitor high. It totals 1294 e at
+       ss_hot_3.0 and 1337 e at the crossing against 1500 e. The study
+       chooses the 4 pF hold option, whose smaller margin is 10.9% of the
+       noise limit, over 8 pF with halved settings, whose smaller margin is
+       8.8% of the settling target.
+     - Target noise_total and the hold capacitance table of the sizing
+       study. The crossing itself is still open under
+       ``unbuilt:study:crossings`` for the channel's benches.
+   * - 41
+     - A conducting nfet_g5v0d10v5 switch gives NaN in .noise.
+     - Serious
+     - The study's noise decks hold no switch, since the hold branch's
+       resistor is noiseless and its kT/C is counted apart. The noise bench
+       replaces each conducting switch by a plain resistor at its operating
+       point, as the plan asks.
+     - Noise bench and its test with a planted NaN (planned), open under
+       ``column:spec:noise``.
+   * - 42
+     - ngspice 45 has no device noise in a transient, so a transient
+       cannot check the noise figures.
+     - Serious
+     - The study takes noise from .noise alone and compares its CDS
+       weighting with hand arithmetic in its tests. The noise bench's
+       second route is a .noise run of each track network.
+     - The tests sizing-refer-white and sizing-refer-flicker. The noise
+       bench's comparison is planned, open under ``column:spec:noise``.
+   * - 43
+     - Whole rows and linearity cycles at about 0.3 s of CPU per simulated
+       microsecond would take CI past 60 minutes on 2 cores.
+     - Serious
+     - The sized OTA in its integrator over one row window is timed at tt
+       and ss_hot, and *CI time* projects the five channel benches from it.
+     - ``make row-timing`` and its record in *CI time*.
+   * - 44
+     - The companion's expected value was given as 23.4 nV/√Hz for a
+       25.56 kΩ unit, which fits about 33 kΩ.
+     - Minor
+     - The companion test expects 20.6 nV/√Hz at 27 °C.
+     - The test sizing-companion-noise.
 
-The study also leaves three targets of the plan unmet at these sizes. The
-gain profile misses 80 dB at 0.7 V and 2.3 V and 60 dB at 0.5 V at ss and
-85 °C. The 3 sigma ratio error of the OTA's tail mirror is 2.9% to 3.7%,
-and of its sink mirror 1.3% to 1.8%, against 1%, because each mirror has
-one reference finger at the 5 µA of the channel's IBIAS. The page lists each
-with its best figure.
+The study still leaves three targets unmet. The gain from 0.7 V to 2.3 V
+reaches 74.7 dB at ss_hot_3.0 against 80 dB, and the gain at 0.5 V 58.5 dB
+against 60 dB, since the sinks and the NMOS cascodes share the 0.5 V floor.
+Less degeneration leaves the sinks more headroom but raises their gm. In runs
+of the study's decks that are not kept, 18 kΩ gave 60.3 dB at 0.5 V and
+76.2 dB at 0.7 V at ss_hot_3.0, with a sink ratio of 0.406 at ff_hot_3.0.
+The 3 sigma ratio error of the mirrors is 3.64% at ff_cold_3.0 against 1%,
+because each mirror has one reference finger at the 5 µA of the channel's
+IBIAS. *Folding schemes* compares the chosen sinks under the tail with sinks
+above it, degenerated or long.
 
 Open and clear items
 ====================
