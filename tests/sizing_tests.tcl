@@ -760,4 +760,24 @@ test sizing-latch-chosen {the chosen sinks leave it at every condition} {
     latched [start_offsets {}]
 } {0}
 
+# A start deck with positive feedback holds a real latched state, which the
+# start figure must show at every condition.
+test sizing-latch-planted {a start deck patched to positive feedback stays latched everywhere} {
+    set copy [file normalize build/tests/start_positive]
+    file delete -force $copy
+    file mkdir $copy/sizing
+    file copy sizing/decks $copy/sizing
+    if {[catch {exec patch -s -d $copy -p1 < tests/cases/sizing_start_positive.patch} output]} {
+        error "the planted start deck does not apply: $output"
+    }
+    set root $sizing::root
+    set sizing::root $copy/sizing
+    try {
+        set count [latched [start_offsets {}]]
+    } finally {
+        set sizing::root $root
+    }
+    list $count [llength $conditions]
+} {10 10}
+
 finish sizing_tests
