@@ -37,6 +37,12 @@ bench or a cell measures the whole run once on two cores, with
      - the same cells and benches, the sizing study's tests and its
        reproduction check, and 433 own tests
      - 793 s
+   * - 2026-12-23
+     - 9b2879b
+     - the same cells and benches, the sizing study with resistor noise,
+       the noise crossing and settling at every condition, its tests and
+       reproduction check, and 481 own tests
+     - 718 s
 
 Of the 77 s, the specification rows took 63 s, most of it the 40 pair samples,
 each of which loads the kit's models once. Of the 275 s, the specification
@@ -46,7 +52,9 @@ a fresh Magic, took 26 s in CI. Of the 401 s, the specification rows took
 260 s, DRC 31 s, LVS and extraction 28 s each, and the planted faults 37 s.
 Of the 793 s, the specification rows took 324 s and the planted faults 51 s.
 The sizing study's reproduction check, which reruns ``make sizing`` into
-build/, took 341 s on two cores when run alone in the same clone.
+build/, took 341 s on two cores when run alone in the same clone. Of the
+718 s, the specification rows took 198 s and the planted faults 34 s, and the
+reproduction check took 297 s when run alone on two cores in the same clone.
 
 Bench projection
 ----------------
