@@ -154,15 +154,21 @@ namespace eval sizing {
     variable feedback_units 4
 }
 
+# The extracted injection_bank on a node, with its bottom plates and
+# shield at VSS as during the transfer.
+proc sizing::injection_bank {node} {
+    variable bank_netlist
+    if {![file exists $bank_netlist]} {
+        error "no extracted injection bank at $bank_netlist"
+    }
+    return ".include [file normalize $bank_netlist]\nXinjection $node 0 0 0 0 0 0 0 0 0 injection_bank"
+}
+
 proc sizing::passive_decks {conditions} {
     variable resistor_width
     variable reference_length
     variable passive_sides
     variable hold_options
-    variable bank_netlist
-    if {![file exists $bank_netlist]} {
-        error "no extracted injection bank at $bank_netlist"
-    }
     set holds {}
     set hold_lines {}
     dict for {option hold} $hold_options {
@@ -179,7 +185,7 @@ proc sizing::passive_decks {conditions} {
             @feedback_side@ [dict get $passive_sides feedback] \
             @injection_side@ [dict get $passive_sides injection] \
             @holds@ [join $holds \n] @hold_lines@ [join $hold_lines \n] \
-            @bank@ [file normalize $bank_netlist]]]
+            @bank@ [injection_bank bank]]]
     }
     return $decks
 }
@@ -190,10 +196,7 @@ proc sizing::passive_results {conditions folders} {
     foreach condition $conditions {
         set name [dict get $condition name]
         set run passives_$name
-        if {![dict exists $folders $run]} {
-            error "no run $run"
-        }
-        set found [figures [read_file [file join [dict get $folders $run] run.log]]]
+        set found [log_figures $folders $run]
         # ngspice prints its vector names in lower case
         set keys [concat {resistance feedback_unit injection_unit bank} \
             [lmap option [dict keys $hold_options] {string cat hold_ $option}]]
@@ -321,23 +324,17 @@ proc sizing::repeat {count line} {
     return [join $lines \n]
 }
 
-# The injection bank is the extracted injection_bank with its bottom plates
-# at VSS, as during the transfer.
 proc sizing::integrator_deck {condition factor subcircuit cin rhold side level stimulus analysis} {
     variable reference_current
     variable vref
     variable passive_sides
     variable feedback_units
-    variable bank_netlist
-    if {![file exists $bank_netlist]} {
-        error "no extracted injection bank at $bank_netlist"
-    }
     set feedback [dict get $passive_sides feedback]
     return [deck integrator [list @header@ [ota_header $condition $factor] @netlist@ $subcircuit \
         @reference@ $reference_current @vref@ $vref @cin@ $cin @level@ $level \
         @rhold@ [expr {$rhold * $factor}] \
         @feedback@ [repeat $feedback_units "XCfeedback_@index@ sum out sky130_fd_pr__cap_mim_m3_1 W=$feedback L=$feedback"] \
-        @injection@ ".include [file normalize $bank_netlist]\nXinjection sum 0 0 0 0 0 0 0 0 0 injection_bank" \
+        @injection@ [injection_bank sum] \
         @hold@ "XChold hold vref sky130_fd_pr__cap_mim_m3_1 W=$side L=$side" \
         @stimulus@ $stimulus @analysis@ $analysis \
         @nodeset@ [nodeset $condition [list sum $vref] $level]]]

@@ -4,7 +4,6 @@ foreach file {run devices budget targets choices ota switches study report} {
 }
 set sizing::root $here
 set sizing::build build/row_timing
-set sizing::bank_netlist build/extracted/injection_bank.spice
 
 # The mismatch samples, 40 of each bench's 50 runs, run at tt and 3.0 V.
 namespace eval row_timing {
@@ -57,7 +56,7 @@ proc row_timing::deck {conditions passives condition transient} {
         @reference@ $sizing::reference_current @vref@ $sizing::vref @cin@ $cin \
         @nodeset@ [sizing::nodeset $condition [list sum $sizing::vref] $sizing::vref] \
         @feedback@ [sizing::repeat $sizing::feedback_units "XCfeedback_@index@ sum out sky130_fd_pr__cap_mim_m3_1 W=$feedback L=$feedback"] \
-        @injection@ ".include [file normalize $sizing::bank_netlist]\nXinjection sum 0 0 0 0 0 0 0 0 0 injection_bank" \
+        @injection@ [sizing::injection_bank sum] \
         @reset@ [gate reset sum out reset reset_off [dict get $switches reset]] \
         @resistor_width@ $sizing::resistor_width @resistor_length@ [sizing::resistor_length [expr {[dict get $hold noise] / 1e3}]] \
         @sample@ [gate sample aft hold sample sample_off [dict get $switches hold]] \

@@ -7,7 +7,7 @@ namespace eval sizing {
 # a script's options over their defaults, with the jobs from SIZING_JOBS
 proc sizing::options {defaults arguments} {
     set options [dict merge [dict create -jobs [expr {[info exists ::env(SIZING_JOBS)] ? $::env(SIZING_JOBS) : 2}] \
-        -build build/sizing -bank build/extracted/injection_bank.spice] $defaults]
+        -build build/sizing -bank $::sizing::bank_netlist] $defaults]
     foreach {option value} $arguments {
         if {![dict exists $options $option]} {
             puts stderr "unknown option $option; known are [dict keys $options]"

@@ -2,11 +2,15 @@ namespace eval sizing {
     variable span 2.0
 }
 
-proc sizing::log_figures {folders run} {
+proc sizing::run_folder {folders run} {
     if {![dict exists $folders $run]} {
         error "no run $run"
     }
-    return [figures [read_file [file join [dict get $folders $run] run.log]]]
+    return [dict get $folders $run]
+}
+
+proc sizing::log_figures {folders run} {
+    return [figures [read_file [file join [run_folder $folders $run] run.log]]]
 }
 
 # threshold mismatch coefficients of the kit, in V um
@@ -145,13 +149,6 @@ proc sizing::summing_node {cin passives name op} {
     return [expr {$cin + $feedback + $injection + $gate + $wiring_capacitance}]
 }
 
-
-proc sizing::run_folder {folders run} {
-    if {![dict exists $folders $run]} {
-        error "no run $run"
-    }
-    return [dict get $folders $run]
-}
 
 namespace eval sizing {
     # The plan's noise budget is worst at ss and 85 C with the resistor low

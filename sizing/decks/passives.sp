@@ -7,10 +7,9 @@ XCfeedback feedback 0 sky130_fd_pr__cap_mim_m3_1 W=@feedback_side@ L=@feedback_s
 Vinjection injection 0 dc 0 ac 1
 XCinjection injection 0 sky130_fd_pr__cap_mim_m3_1 W=@injection_side@ L=@injection_side@
 @holds@
-* the extracted injection bank with its bottom plates and shield at VSS
-.include @bank@
+* the extracted injection bank
 Vbank bank 0 dc 0 ac 1
-Xbank bank 0 0 0 0 0 0 0 0 0 injection_bank
+@bank@
 .control
 set num_threads=1
 op
