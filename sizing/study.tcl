@@ -327,6 +327,7 @@ proc sizing::study {conditions {parts all}} {
         set name [dict get $condition name]
         set terms [dict get $noise $name $hold noise]
         dict set figures noise_total $name [dict get $terms total]
+        dict set figures hold_noise $name [dict get $terms hold]
         set resistance [expr {[dict get $hold_options $hold noise] * [resistor_factor $everywhere $passives $name]}]
         set capacitance [dict get $passives $name hold_$hold]
         set corrected [expr {$resistance * [temperature_factor [dict get $condition temp]]}]

@@ -36,6 +36,8 @@ namespace eval sizing {
             about "the same with an exact quarter of the tail, which must miss the 5 us row somewhere"}
         mirror_error {limit 1.0 sense max unit % scale 1 where all
             about "3 sigma ratio error of the sink and tail mirrors"}
+        hold_noise {limit 660 sense max unit e scale 1 where noise
+            about "kT/C of the two hold samples through Cf, against the plan's term"}
         noise_total {limit 1500 sense max unit e scale 1 where noise
             about "equivalent input noise of the budget's terms, Cin 10 pF, the chosen hold's noise setting"}
     }
