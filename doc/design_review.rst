@@ -187,7 +187,7 @@ Findings of the sizing study
 Findings 25 to 29 came from the first runs of the sizing study, and findings
 30 to 34 and 40 to 44 from a review of its results and of the revised plan.
 The figures below are those of ``make sizing`` and ``make folding`` at
-82471b7, printed in *Integrator sizing study* and *Folding schemes*, unless a
+caeacfa, printed in *Integrator sizing study* and *Folding schemes*, unless a
 row names another run. No limit or target was eased.
 
 .. list-table::
@@ -353,7 +353,7 @@ row names another run. No limit or target was eased.
      - The companion test expects 20.6 nV/√Hz at 27 °C.
      - The test sizing-companion-noise.
 
-The study still leaves three targets unmet. The gain from 0.7 V to 2.3 V
+The study still leaves four targets unmet. The gain from 0.7 V to 2.3 V
 reaches 74.7 dB at ss_hot_3.0 against 80 dB, and the gain at 0.5 V 58.5 dB
 against 60 dB, since the sinks and the NMOS cascodes share the 0.5 V floor.
 Less degeneration leaves the sinks more headroom but raises their gm. In runs
@@ -361,7 +361,10 @@ of the study's decks that are not kept, 18 kΩ gave 60.3 dB at 0.5 V and
 76.2 dB at 0.7 V at ss_hot_3.0, with a sink ratio of 0.406 at ff_hot_3.0.
 The 3 sigma ratio error of the mirrors is 3.64% at ff_cold_3.0 against 1%,
 because each mirror has one reference finger at the 5 µA of the channel's
-IBIAS. *Folding schemes* compares the chosen sinks under the tail with sinks
+IBIAS. The hold capacitor's two samples give 662 e at ss_hot_3.0 against the
+plan's term of 660 e. Two samples of 4.48 pF through 2.26 pF at 85 °C, the
+plan's own figures, come to 663 e, so the term misses only by the plan's
+rounding. *Folding schemes* compares the chosen sinks under the tail with sinks
 above it, degenerated or long.
 
 Open and clear items
