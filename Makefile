@@ -54,32 +54,32 @@ sizing-check: $(BANK)
 signoff: layouts netlists
 	signoff run signoff/column.toml
 
+MAGIC_SUITES := generators tgate_tests cap_array_tests
+TCL_SUITES := bench_checks workflow bench_logic sizing_tests sizing_switch_tests
+SUITES := $(MAGIC_SUITES) $(TCL_SUITES) layout_check coupling
+
+# Every suite runs even when an earlier one failed, and the target fails at the
+# end if any did. A suite that stops before writing its counts fails the summary.
 own-tests: netlists layouts $(BANK)
 	@mkdir -p build/tests
 	@rm -f build/tests/*.result build/tests/summary
-	tclsh tests/layout_check.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) tests/generators.tcl > build/tests/generators.log 2>&1 \
-		|| { cat build/tests/generators.log; exit 1; }
-	@grep -E "^==== .* FAILED|Total" build/tests/generators.log || true
-	magic -dnull -noconsole -rcfile $(MAGICRC) tests/tgate_tests.tcl > build/tests/tgate_tests.log 2>&1 \
-		|| { cat build/tests/tgate_tests.log; exit 1; }
-	@grep -E "^==== .* FAILED|Total" build/tests/tgate_tests.log || true
-	magic -dnull -noconsole -rcfile $(MAGICRC) tests/cap_array_tests.tcl > build/tests/cap_array_tests.log 2>&1 \
-		|| { cat build/tests/cap_array_tests.log; exit 1; }
-	@grep -E "^==== .* FAILED|Total" build/tests/cap_array_tests.log || true
-	tclsh tests/bench_checks.tcl > build/tests/bench_checks.log 2>&1 || { cat build/tests/bench_checks.log; exit 1; }
-	@grep -E "^==== .* FAILED|Total" build/tests/bench_checks.log || true
-	tclsh tests/workflow.tcl > build/tests/workflow.log 2>&1 || { cat build/tests/workflow.log; exit 1; }
-	@grep -E "^==== .* FAILED|Total" build/tests/workflow.log || true
-	tclsh tests/bench_logic.tcl > build/tests/bench_logic.log 2>&1 || { cat build/tests/bench_logic.log; exit 1; }
-	@grep -E "^==== .* FAILED|Total" build/tests/bench_logic.log || true
-	tclsh tests/sizing_tests.tcl > build/tests/sizing_tests.log 2>&1 || { cat build/tests/sizing_tests.log; exit 1; }
-	@grep -E "^==== .* FAILED|Total" build/tests/sizing_tests.log || true
-	tclsh tests/sizing_switch_tests.tcl > build/tests/sizing_switch_tests.log 2>&1 || { cat build/tests/sizing_switch_tests.log; exit 1; }
-	@grep -E "^==== .* FAILED|Total" build/tests/sizing_switch_tests.log || true
-	@$(MAKE) --no-print-directory coupling
-	@$(MAKE) --no-print-directory sizing-check
-	@tclsh tests/summary.tcl build/tests generators tgate_tests cap_array_tests bench_checks bench_logic workflow layout_check coupling sizing_tests sizing_switch_tests
+	@failed=0; \
+	for suite in $(MAGIC_SUITES); do \
+		echo "magic tests/$$suite.tcl"; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) tests/$$suite.tcl > build/tests/$$suite.log 2>&1 \
+			|| { cat build/tests/$$suite.log; failed=1; }; \
+		grep -E "^==== .* FAILED|Total" build/tests/$$suite.log; \
+	done; \
+	for suite in $(TCL_SUITES); do \
+		echo "tclsh tests/$$suite.tcl"; \
+		tclsh tests/$$suite.tcl > build/tests/$$suite.log 2>&1 || { cat build/tests/$$suite.log; failed=1; }; \
+		grep -E "^==== .* FAILED|Total" build/tests/$$suite.log; \
+	done; \
+	tclsh tests/layout_check.tcl || failed=1; \
+	$(MAKE) --no-print-directory coupling || failed=1; \
+	$(MAKE) --no-print-directory sizing-check || failed=1; \
+	tclsh tests/summary.tcl build/tests $(SUITES) || failed=1; \
+	exit $$failed
 
 test: own-tests check-layout signoff
 

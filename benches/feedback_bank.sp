@@ -77,15 +77,12 @@ Xload sum_load out_load vref 0 0 vdd 0 vdd vdd 0 vdd vdd 0 feedback_bank
 .meas tran after_load find v(charge_load) at=2.5u
 .meas tran c_load param='(after_load - before_load) / vsum_step'
 
-* each bit against its share of the whole bank, in percent
-.meas tran unit param='(c0 + c1 + c2 + c3) / 15'
-.meas tran error0 param='100 * (c0 / unit - 1)'
-.meas tran error1 param='100 * (c1 / (2 * unit) - 1)'
-.meas tran error2 param='100 * (c2 / (4 * unit) - 1)'
-.meas tran error3 param='100 * (c3 / (8 * unit) - 1)'
-.meas tran worse01 param='abs(error0) > abs(error1) ? error0 : error1'
-.meas tran worse23 param='abs(error2) > abs(error3) ? error2 : error3'
-.meas tran ratio_error_pct param='abs(worse01) > abs(worse23) ? worse01 : worse23'
+* bits 1 to 3 against their unit counts times bit 0, the one-unit bit, in percent
+.meas tran error1 param='100 * (c1 / (2 * c0) - 1)'
+.meas tran error2 param='100 * (c2 / (4 * c0) - 1)'
+.meas tran error3 param='100 * (c3 / (8 * c0) - 1)'
+.meas tran worse12 param='abs(error1) > abs(error2) ? error1 : error2'
+.meas tran ratio_error_pct param='abs(worse12) > abs(error3) ? worse12 : error3'
 
 .meas tran cf_pf param='1e12 * c2'
 .meas tran off_coupling_ff param='1e15 * c_none'

@@ -7,7 +7,7 @@ check-layout: $(CELLS:%=build/gds/%.gds)
 	@mkdir -p build/check
 	@failed=0; \
 	for cell in $(CELLS); do \
-		$(LAYOUT_CHECK) build/gds/$$cell.gds > build/check/$$cell.log 2>&1 || failed=1; \
+		$(LAYOUT_CHECK) --classes layout/reference/classes.txt build/gds/$$cell.gds > build/check/$$cell.log 2>&1 || failed=1; \
 		cat build/check/$$cell.log; \
 	done; \
 	exit $$failed

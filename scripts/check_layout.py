@@ -10,6 +10,7 @@ DRAWN = ["diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", 
 MOS = {"n": "nfet_g5v0d10v5", "p": "pfet_g5v0d10v5"}
 # the kit's LVS deck value; only the number of capacitors is used here
 MIM_AREA_CAP = 2e-15
+CLASSES = ["capacitor array", "switched capacitor bank", "switch", "single device", "pair", "mirror"]
 
 
 class CheckError(Exception):
@@ -34,6 +35,24 @@ def kit_layers():
     return {name: numbers[name + ".drawing"] for name in DRAWN}
 
 
+# Each line of the table is a cell's name and its class.
+def read_classes(path):
+    if not os.path.isfile(path):
+        raise CheckError(f"no class table at {path}")
+    classes = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            name, cell_class = words[0], " ".join(words[1:])
+            if cell_class not in CLASSES or name in classes:
+                raise CheckError(f"{path} line {number} is not a new cell and one of the classes "
+                                 f"({', '.join(CLASSES)}): {line.strip()}")
+            classes[name] = cell_class
+    return classes
+
+
 def read_top(path):
     if not os.path.isfile(path):
         raise CheckError("no such file")
@@ -48,6 +67,9 @@ def read_top(path):
     if len(tops) > 1:
         raise CheckError(f"the GDS has {len(tops)} top cells: {' '.join(sorted(cell.name for cell in tops))}")
     top = tops[0]
+    stem = os.path.splitext(os.path.basename(path))[0]
+    if top.name != stem:
+        raise CheckError(f"the file holds cell {top.name}, not {stem}")
     top.flatten(-1, True)
     return layout, top
 
@@ -78,6 +100,7 @@ class Mos:
         self.gate_net = net_of(device, "G")
         self.source = net_of(device, "S")
         self.drain = net_of(device, "D")
+        self.body = net_of(device, "B")
         self.gate = gate
         self.box = gate.bbox()
 
@@ -288,6 +311,18 @@ def ring_findings(flat, dbu):
     return findings
 
 
+# A tied dummy must sit on the body net, which joins the well or substrate to
+# the taps of its ring. One on a net of its own floats, and LVS drops it.
+def body_findings(mos, dbu):
+    findings = []
+    floating = [item for item in mos if item.tied and item.gate_net != item.body]
+    if floating:
+        first = min(floating, key=lambda item: (item.box.bottom, item.box.left))
+        findings.append(f"dummy: {count(len(floating), 'tied gate')} of {sum(1 for item in mos if item.tied)} "
+                        f"lie off the body net of their ring, the first at {where(first.box, dbu)}")
+    return findings
+
+
 # Gates whose diffusion lies left and right of them, grouped by overlapping
 # height into rows, numbered from the bottom.
 def dummy_findings(mos, flat, dbu):
@@ -322,7 +357,7 @@ def dummy_findings(mos, flat, dbu):
     return findings
 
 
-def check(path):
+def check(path, expected=None):
     name = os.path.splitext(os.path.basename(path))[0]
     numbers = kit_layers()
     try:
@@ -347,21 +382,33 @@ def check(path):
     cell_class, reason = classify(mos, capacitors)
     if cell_class is None:
         return name, None, findings + [reason], "fits no class"
+    if expected is not None and cell_class != expected:
+        return name, cell_class, findings, f"is a {cell_class}, where its class is {expected}"
     if mos:
         findings += ring_findings(flat, dbu)
+        findings += body_findings(mos, dbu)
     if cell_class in ("pair", "mirror"):
         findings += dummy_findings(mos, flat, dbu)
     return name, cell_class, findings, None
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print("layout check: FAIL usage: check_layout.py CELL.gds")
+    if len(arguments) == 3 and arguments[0] == "--classes":
+        table, path = arguments[1:]
+    elif len(arguments) == 1 and not arguments[0].startswith("-"):
+        table, path = None, arguments[0]
+    else:
+        print("layout check: FAIL usage: check_layout.py [--classes TABLE] CELL.gds")
         return 2
-    path = arguments[0]
     name = os.path.splitext(os.path.basename(path))[0]
     try:
-        name, cell_class, findings, reason = check(path)
+        expected = None
+        if table is not None:
+            classes = read_classes(table)
+            if name not in classes:
+                raise CheckError(f"{table} states no class for it")
+            expected = classes[name]
+        name, cell_class, findings, reason = check(path, expected)
     except CheckError as error:
         print(f"layout check: FAIL {name}: {error}")
         return 1

@@ -136,23 +136,30 @@ test feedback-exact {an exact binary bank with 50 fF at the summing node} -match
     pick [run_deck feedback_bank [feedback_stand_in {0.5 1 2 4} 50]] $feedback_figures
 } -result {0.000 2.000 0.000 50.000}
 
-test feedback-low-bit {bit 0 the most wrong, low} -match near -body {
+# Bits 1 to 3 are judged against their unit counts times bit 0.
+test feedback-low-unit {bit 0 low makes every other bit read 1.01% high} -match near -body {
     pick [run_deck feedback_bank [feedback_stand_in {0.495 1 2 4} 0]] ratio_error_pct
-} -result {-0.933}
+} -result {1.010}
 
-# The bits' errors weighted by their units add up to zero, so bit 3 can never
-# be the most wrong; bit 2 is the most wrong one on the other side of the pick.
-test feedback-high-bit {bit 2 the most wrong, high} -match near -body {
-    pick [run_deck feedback_bank [feedback_stand_in {0.5 1 2.02 4} 0]] ratio_error_pct
-} -result {0.731}
+test feedback-top-bit {bit 3 2.1% heavy reads 2.1%, where a share of all four bits read 0.98%} -match near -body {
+    pick [run_deck feedback_bank [feedback_stand_in {0.5 1 2 4.084} 0]] ratio_error_pct
+} -result {2.100}
 
-test feedback-middle {bit 1 the most wrong} -match near -body {
-    pick [run_deck feedback_bank [feedback_stand_in {0.5 1.012 2 4} 0]] ratio_error_pct
-} -result {1.038}
+test feedback-bit1-first {bit 1 the most wrong, ahead of bit 2} -match near -body {
+    pick [run_deck feedback_bank [feedback_stand_in {0.5 1.01 2.01 4} 0]] ratio_error_pct
+} -result {1.000}
 
-test feedback-past-limit {a summing-node load just past 150 fF} -match near -body {
-    pick [run_deck feedback_bank [feedback_stand_in {0.5 1 2 4} 151]] sum_parasitic_ff
-} -result {151.000}
+test feedback-bit2-second {bit 2 the most wrong, behind bit 1} -match near -body {
+    pick [run_deck feedback_bank [feedback_stand_in {0.5 1.005 2.02 4} 0]] ratio_error_pct
+} -result {1.000}
+
+test feedback-low-before-top {bit 1 low the most wrong, ahead of bit 3 high} -match near -body {
+    pick [run_deck feedback_bank [feedback_stand_in {0.5 0.99 2 4.03} 0]] ratio_error_pct
+} -result {-1.000}
+
+test feedback-past-limit {a summing-node load just past 150 fF and bit 3 just past 1%} -match near -body {
+    pick [run_deck feedback_bank [feedback_stand_in {0.5 1 2 4.0404} 151]] {sum_parasitic_ff ratio_error_pct}
+} -result {151.000 1.010}
 
 test feedback-missing-cell {a bench without its cell prints no figure} -match near -body {
     pick [run_deck feedback_bank ""] $feedback_figures
@@ -192,14 +199,28 @@ test hold-levels {each level's pedestal in its own figure} -match near -body {
     pick [hold_run {2k "V(in)"} {2k "-V(in)"}] {pedestal_low_mv pedestal_mid_mv pedestal_high_mv pedestal_bare_low_mv}
 } -result {0.4995 1.4985 2.4975 -0.4995}
 
-test hold-bend-down {a pedestal that dips at mid range bends negative} -match near -body {
+# Levels run from 0.5 V to 2.5 V in steps of 0.2 V. A parabola of 1 mV at
+# the ends leaves 0.6 mV at the ends and -0.4 mV at 1.5 V about its
+# least-squares line, and the stand-in's 4 fF kick gives 0.999 of each.
+test hold-bend-ends {a parabola bends most at the ends, positive} -match near -body {
     pick [hold_run {2k "(V(in) - 1.5) * (V(in) - 1.5)"} {2k "V(in)"}] \
         {pedestal_bend_mv pedestal_bare_bend_mv pedestal_mismatch_mv}
-} -result {-0.999 0.000 0.000}
+} -result {0.599 0.000 0.000}
 
-test hold-bend-up {a pedestal that peaks at mid range bends positive} -match near -body {
+test hold-bend-inverted {the inverted parabola bends most at the ends, negative} -match near -body {
     pick [hold_run {2k "V(in)"} {2k "1 - (V(in) - 1.5) * (V(in) - 1.5)"}] {pedestal_bend_mv pedestal_bare_bend_mv}
-} -result {0.000 0.999}
+} -result {0.000 -0.599}
+
+# A step of 1 mV at one level moves the line by 1/11 mV and tilts it by
+# 0.4/4.4 mV/V, which leaves 0.8727 mV of the step, past the 0.8 mV row.
+# The old three levels did not see 1.9 V at all.
+test hold-bend-dip {a dip at 1.9 V alone, between the old levels} -match near -body {
+    pick [hold_run {2k "abs(V(in) - 1.9) < 0.05 ? -1 : 0"} {2k "V(in)"}] pedestal_bend_mv
+} -result {-0.872}
+
+test hold-bend-bump {a bump at 1.1 V alone, on the other side of the sign pick} -match near -body {
+    pick [hold_run {2k "abs(V(in) - 1.1) < 0.05 ? 1 : 0"} {2k "V(in)"}] pedestal_bend_mv
+} -result {0.872}
 
 test hold-missing-cell {a bench without the bare switch prints no figure} -match near -body {
     pick [run_deck hold_switch [hold_stand_in hold_switch 2k "V(in)"]] $hold_figures

@@ -32,6 +32,23 @@ test cap-bits-fraction {a fractional bit count} {
     refusal {column::cap_array cap_bits_fraction {bits 2.5}}
 } {bit count '2.5' is not an integer from 1 to 8}
 
+test cap-bits-octal {a bit count with a leading zero, which Tcl reads as octal} {
+    refusal {column::cap_array cap_bits_octal {bits 010}}
+} {bit count '010' is not an integer from 1 to 8}
+
+test cap-bits-hexadecimal {a hexadecimal bit count} {
+    refusal {column::cap_array cap_bits_hexadecimal {bits 0x3}}
+} {bit count '0x3' is not an integer from 1 to 8}
+
+test cap-bits-space {a bit count with a leading space} {
+    refusal {column::cap_array cap_bits_space {bits { 3}}}
+} {bit count ' 3' is not an integer from 1 to 8}
+
+test cap-bits-plain {a plain decimal bit count draws that many bits} {
+    set drawn [column::cap_array cap_bits_plain {bits 3}]
+    lsort [dict keys [dict get $drawn ports]]
+} {bottom0 bottom1 bottom2 shield top}
+
 test cap-narrow {a unit width under the kit minimum} {
     refusal {column::cap_array cap_narrow {bits 2 w 1.99 l 2}}
 } {unit width 1.99 um is under the kit minimum of 2.0 um}
@@ -356,6 +373,30 @@ test mim-bank-reads {a bank of two bits} {
     set path [netlist two_bits [list [unit C0 top bottom0] [unit {C1[1]} top bottom1] [unit {C1[0]} top bottom1]]]
     column::mim_bank [column::read_mim_netlist $path]
 } {bits 2 w 2 l 2 tops {top top} bottoms {bottom0 bottom1}}
+
+# A one-bit array with a split top is its unit in a ring of eight dummies, at
+# the pitch of 5.3 um by 3.84 um that 2 um units take. The kit draws each
+# unit's bottom plate in metal 3 4.46 um wide and 3 um high, so the metal 3
+# links between plates are 0.84 um long, four 3 um wide along the top and
+# bottom rows and four 3.2 um wide down the sides. Two metal 2 tracks 0.2 um
+# wide run 11.68 um from the foot of the lower bus to the middle of the top
+# row, and each of the five via2 on them has a pad 0.28 um wide and 0.37 um
+# high. Metal 3 also holds the two buses of 1.57 um by 0.6 um and the lane's
+# bus of 0.5 um by 0.5 um. Metal 4 holds a bridge of 0.8 um by 1 um on each
+# dummy, the lane of 9.14 um by 0.36 um, the unit's stub 2 um wide and 1.135 um
+# long below the lane, and the shield of 1.57 um by 2.16 um over the buses.
+# Magic keeps a via in place of the metals that it joins, so each metal leaves
+# out its vias. Three of the via2 lie under the units' own metal 3, which is
+# not in this cell.
+set via2 [expr {0.28 * 0.28}]
+set via3 [expr {0.32 * 0.32}]
+test cap-painted-area {a one-bit split array paints its tracks, links, buses, lane and vias} {
+    column::cap_array cap_painted {bits 1 w 2 l 2 top split}
+    painted_areas cap_painted
+} [area_list [dict create \
+    metal2 [expr {2 * 0.2 * 11.68 + 5 * 2 * 0.04 * 0.37 - 5 * $via2}] via2 [expr {5 * $via2}] \
+    metal3 [expr {4 * 0.84 * 3 + 4 * 3.2 * 0.84 + 2 * 1.57 * 0.6 + 0.5 * 0.5 - 2 * $via2 - 2 * $via3}] \
+    via3 [expr {2 * $via3}] metal4 [expr {8 * 0.8 * 1 + 9.14 * 0.36 + 2 * 1.135 + 1.57 * 2.16 - 2 * $via3}]]]
 
 finish cap_array_tests
 quit -noprompt

@@ -220,6 +220,37 @@ test coupling-suffix {values with and without a scale suffix add up alike} {
     coupling::case suffix {{a b}}
 } pass
 
+# Each expected value is written out in full, so a wrong scale in the reader
+# cannot cancel against the same scale here.
+test coupling-scales {every suffix and the plain exponents of extracted netlists read at their own scale} {
+    set misses {}
+    foreach {text expected} {
+        1.5e-15 0.0000000000000015
+        2.5E-16 0.00000000000000025
+        7e-17 0.00000000000000007
+        4.25e-18 0.00000000000000000425
+        3e+2 300
+        12 12
+        5f 0.000000000000005
+        4p 0.000000000004
+        3n 0.000000003
+        2u 0.000002
+        2U 0.000002
+        6m 0.006
+        7k 7000
+        8meg 8000000
+        8MEG 8000000
+        9g 9000000000
+        1t 1000000000000
+    } {
+        set value [coupling::value $text]
+        if {abs($value / $expected - 1) > 1e-12} {
+            lappend misses "$text read as $value"
+        }
+    }
+    join $misses {; }
+} {}
+
 test coupling-unparsed {a line of no known element fails} {
     coupling::case unparsed {{a b}}
 } {fail: unparsed line 4 of tests/cases/coupling_unparsed.spice: Lw0 b x 1e-9}

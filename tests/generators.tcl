@@ -366,5 +366,47 @@ test parameters-odd {a parameter list that is not name and value pairs is refuse
     refusal {column::diffpair odd_parameters {type n w}}
 } {diffpair parameters 'type n w' are not pairs of name and value}
 
+# A ring of the default 0.6 um around a 5 um by 3 um box. Tap, local
+# interconnect and metal 1 cover the frame, and the n-well reaches 0.5 um past
+# it. The tap contacts and the mcons run along the middle of each side in
+# strips 0.17 um wide that stop 0.2 um short of the box's corners. Magic keeps
+# a contact in place of the layers that it joins, so those layers leave out
+# the strips.
+set frame [expr {(5 + 2 * 0.6) * (3 + 2 * 0.6) - 5 * 3}]
+set strips [expr {2 * 0.17 * ((5 - 2 * 0.2) + (3 - 2 * 0.2))}]
+test ring-painted-area {an n-well ring paints its frame and contact strips on each layer} {
+    column::nwell_ring ring_painted 0 0 5 3
+    painted_areas ring_painted
+} [area_list [dict create nwell [expr {(5 + 2 * 0.6 + 2 * 0.5) * (3 + 2 * 0.6 + 2 * 0.5)}] \
+    mvnsubdiff [expr {$frame - $strips}] mvnsubdiffcont $strips \
+    locali [expr {$frame - $strips}] viali $strips metal1 [expr {$frame - $strips}]]]
+
+# The ring's area test runs alone in a copy of the generators whose
+# column::rect paints nothing, and must fail there.
+test ring-painted-area-planted {the ring's area test fails when column::rect paints nothing} {
+    set copy [file normalize build/tests/rect_paints_nothing]
+    file delete -force $copy
+    file mkdir $copy/tests $copy/build/tests
+    file copy layout $copy
+    file copy tests/setup.tcl tests/generators.tcl $copy/tests
+    if {[catch {exec patch -s -d $copy -p1 < tests/cases/rect_paints_nothing.patch} output]} {
+        error "tests/cases/rect_paints_nothing.patch does not apply: $output"
+    }
+    set handle [open $copy/area_test.tcl w]
+    puts $handle "package require tcltest"
+    puts $handle "tcltest::configure -match ring-painted-area"
+    puts $handle "source tests/generators.tcl"
+    close $handle
+    set rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    set here [pwd]
+    cd $copy
+    set status [catch {exec magic -dnull -noconsole -rcfile $rcfile area_test.tcl 2>@1} output]
+    cd $here
+    set handle [open $copy/build/tests/generators.result r]
+    set counts [string trim [read $handle]]
+    close $handle
+    list $status $counts [regexp -line {^==== ring-painted-area .* FAILED$} $output]
+} {1 {0 1} 1}
+
 finish generators
 quit -noprompt

@@ -38,24 +38,57 @@ set cases {
     no_cell structure fail {no_cell.gds: the GDS holds no cell} {}
     two_top_cells structure fail {two_top_cells.gds: the GDS has 2 top cells: left right} {}
     nokit nokit fail {no layer properties file at [^\n]*/nokit/sky130A/} {}
+    input_pair floating fail {input_pair: dummy: 32 tied gates of 32 lie off the body net of their ring} {pass}
+    fold_mirror floating fail {fold_mirror: dummy: 16 tied gates of 16 lie off the body net of their ring} {pass}
+    input_pair renamed fail {FAIL input_pair: [^\n]*renamed/input_pair.gds: the file holds cell load_mirror, not input_pair} {}
+    fold_mirror classes_wrong fail {FAIL fold_mirror: is a mirror, where its class is pair} {}
+    load_mirror classes_short fail {FAIL load_mirror: [^\n]*layout_classes_short.txt states no class for it} {}
+    hold_switch classes_garbled fail {FAIL hold_switch: [^\n]*layout_classes_garbled.txt line 2 is not a new cell} {}
+    feedback_bank classes_missing fail {FAIL feedback_bank: no class table at tests/cases/layout_classes_missing.txt} {}
 }
 
-# The class that each library cell must land in, once the cell exists.
-set classes {
-    input_pair pair
-    fold_mirror mirror
-    load_mirror mirror
-    nwell_ring_ref {single device}
-    ptap_ring_ref {single device}
-    injection_bank {capacitor array}
-    feedback_bank {switched capacitor bank}
-    hold_switch switch
-    hold_switch_bare switch
+# The library's own class of each cell, which make check-layout reads too
+set class_table layout/reference/classes.txt
+
+# Builds a library cell in a copy of the tree with the floating dummy patch.
+proc floating_cell {cell} {
+    global magicrc env folder
+    set copy [file normalize $folder/floating]
+    if {![file exists $copy]} {
+        file mkdir $copy/build/gds
+        file copy layout $copy
+        file copy build/xschem $copy/build
+        if {[catch {exec patch -s -d $copy -p1 < tests/cases/layout_floating_dummy.patch} output]} {
+            file delete -force $copy
+            error "the floating dummy patch does not apply: $output"
+        }
+    }
+    set here [pwd]
+    cd $copy
+    set env(CELL) $cell
+    set status [catch {exec magic -dnull -noconsole -rcfile $magicrc layout/make_cell.tcl >& build/gds/$cell.log} output]
+    cd $here
+    if {$status} {
+        error "magic could not build $cell in $copy: $output"
+    }
+    return $copy/build/gds/$cell.gds
 }
 
+# The GDS that a case checks, built where the case needs it
 proc make_case {name source gds} {
     global magicrc env folder
     switch $source {
+        floating {
+            return [floating_cell $name]
+        }
+        renamed {
+            file mkdir $folder/renamed
+            file copy -force build/gds/load_mirror.gds $folder/renamed/$name.gds
+            return $folder/renamed/$name.gds
+        }
+        classes_wrong - classes_short - classes_garbled - classes_missing {
+            return build/gds/$name.gds
+        }
         magic {
             set env(LAYOUT_CASE) tests/cases/layout_$name.tcl
             set env(LAYOUT_GDS) $gds
@@ -92,16 +125,21 @@ proc make_case {name source gds} {
             error "unknown source '$source'"
         }
     }
+    return $gds
 }
 
 # Returns the verdict (pass, fail or the way the check broke) and its output.
-proc run_check {gds {kit_root ""}} {
+proc run_check {gds {kit_root ""} {table ""}} {
     global env
     set saved $env(PDK_ROOT)
     if {$kit_root ne ""} {
         set env(PDK_ROOT) $kit_root
     }
-    set status [catch {exec python3 scripts/check_layout.py $gds 2>@1} output options]
+    set arguments [list $gds]
+    if {$table ne ""} {
+        set arguments [list --classes $table $gds]
+    }
+    set status [catch {exec python3 scripts/check_layout.py {*}$arguments 2>@1} output options]
     set env(PDK_ROOT) $saved
     regsub {\nchild process exited abnormally$} $output "" output
     set last [lindex [split [string trim $output] \n] end]
@@ -140,18 +178,20 @@ proc judge {name expected pattern absent verdict output} {
 }
 
 foreach {name source expected pattern absent} $cases {
-    set gds $folder/$name.gds
-    if {[catch {make_case $name $source $gds} message]} {
+    if {[catch {make_case $name $source $folder/$name.gds} gds]} {
         incr failed
-        puts "layout check case $name could not be built: $message"
+        puts "layout check case $name ($source) could not be built: $gds"
         continue
     }
     set kit_root ""
-    if {$source eq "nokit"} {
-        set kit_root $folder/nokit
+    set table ""
+    switch -glob $source {
+        nokit {set kit_root $folder/nokit}
+        floating - renamed {set table $class_table}
+        classes_* {set table tests/cases/layout_$source.txt}
     }
-    lassign [run_check $gds $kit_root] verdict output
-    judge $name $expected $pattern $absent $verdict $output
+    lassign [run_check $gds $kit_root $table] verdict output
+    judge "$name ($source)" $expected $pattern $absent $verdict $output
 }
 
 foreach file [lsort [glob layout/reference/*.tcl]] {
@@ -162,15 +202,12 @@ foreach file [lsort [glob layout/reference/*.tcl]] {
         puts "library cell $cell has no $gds: run make layouts first"
         continue
     }
-    set pattern "pass $cell \\("
-    if {[dict exists $classes $cell]} {
-        set pattern "pass $cell \\([dict get $classes $cell]\\)"
-    }
-    lassign [run_check $gds] verdict output
-    judge $cell pass $pattern {} $verdict $output
+    lassign [run_check $gds "" $class_table] verdict output
+    judge $cell pass "pass $cell \\(" {} $verdict $output
 }
 
 puts "layout check tests: $passed passed, $failed failed in [expr {([clock milliseconds] - $start) / 1000.0}] s"
 set handle [open build/tests/layout_check.result w]
 puts $handle "$passed $failed"
 close $handle
+exit [expr {$failed > 0}]

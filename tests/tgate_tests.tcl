@@ -48,7 +48,11 @@ test tgate-short-p {a PMOS length just under the kit minimum} {
 
 test tgate-tracks {a finger just too narrow for the in and out tracks} {
     refusal {column::tgate tg_tracks {n_width 1.315 dummies 0}}
-} {finger width 1.315 um is too narrow for 2 source and drain tracks}
+} {finger width 1.315 um is too narrow for 2 source and drain tracks, which need at least 1.32 um}
+
+test tgate-tracks-p {a PMOS finger well short of the in and out tracks} {
+    refusal {column::tgate tg_tracks_p {p_width 1.1 dummies 0}}
+} {finger width 1.1 um is too narrow for 2 source and drain tracks, which need at least 1.32 um}
 
 test tgate-tracks-edge {the narrowest finger that holds both tracks draws} {
     dict get [column::tgate tg_tracks_edge {n_width 1.32 p_width 1.32 n_fingers 1 p_fingers 1 dummies 0}] cell
@@ -212,6 +216,27 @@ test reference-sizes {a reference takes its sizes from the netlist} {
     }]]
     dict get [column::tgate_reference tg_sizes 1 $path] cell
 } {tg_sizes}
+
+# The NMOS half of a bare switch of one 0.5 um finger in each row. The row is
+# the finger pitch of 0.79 um plus 0.145 um at each end, so it spans 0.54 um
+# either side of its centre. The straps of out and on stand 1 um beyond the
+# row and the strap of in one strap pitch of 0.8 um further out, each a strip
+# of metal 3 0.4 um by 1 um with one via2. Each net's metal 2 track, 0.4 um
+# wide, runs from the far end of the row to the outer edge of its strap. A
+# via1 with a 0.32 um metal 1 pad joins each track to its stripe, or for on to
+# the gate bar, which is 0.6 um high, 0.04 um shorter than the gate and holds
+# that pad. Magic keeps a via in place of the metals that it joins, so each
+# metal leaves out its vias.
+set half_row [expr {(0.5 + 0.29) / 2 + 0.145}]
+set inner [expr {$half_row + 1.0}]
+set tracks [expr {0.4 * (3 * ($half_row + $inner + 0.4) + 0.8)}]
+set via1 [expr {3 * 0.26 * 0.26}]
+set via2 [expr {3 * 0.28 * 0.28}]
+test tgate-painted-area {the NMOS half of a bare switch paints its gate bar, tracks, straps and vias} {
+    column::tgate tg_painted {n_width 2 n_length 0.5 n_fingers 1 p_width 2 p_length 0.5 p_fingers 1 dummies 0}
+    painted_areas tg_painted_nmos
+} [area_list [dict create metal1 [expr {(0.5 - 0.04) * 0.6 + 2 * 0.32 * 0.32 - $via1}] via1 $via1 \
+    metal2 [expr {$tracks - $via1 - $via2}] via2 $via2 metal3 [expr {3 * 0.4 * 1.0 - $via2}]]]
 
 finish tgate_tests
 quit -noprompt

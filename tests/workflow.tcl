@@ -63,21 +63,92 @@ test ci_stale_summary {a stopped build prints no earlier run's counts} -body {
     list $status [string match "*162 passed*" $output] [string match "*0 passed, 1 failed*" $output]
 } -result {1 0 1}
 
-# The example is the first tcl block of the README, run as the README says.
-test readme_example {the README's primitive example draws a cell that passes the layout check} -body {
-    if {![regexp {```tcl\n(.*?)```} [read_file README.md] -> script]} {
-        error "README has no tcl example"
+# A suite's own target fails when one of its tests fails. Each patch plants a
+# wrong expectation in a copy, and make takes the built inputs as they are.
+proc planted_miss {name patch target inputs} {
+    global folder
+    set copy $folder/$name
+    file mkdir $copy
+    foreach item {Makefile mk tests layout scripts} {
+        file copy $item $copy
     }
-    write_file $folder/my_pair.tcl $script
-    file delete -force build/example
-    set rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-    lassign [run {exec magic -dnull -noconsole -rcfile $rcfile $folder/my_pair.tcl 2>@1}] status output
-    if {![file exists build/example/my_pair.gds]} {
+    foreach input $inputs {
+        file mkdir [file dirname $copy/$input]
+        file copy $input $copy/$input
+    }
+    if {[catch {exec patch -s -d $copy -p1 < $patch} output]} {
+        error "$patch does not apply: $output"
+    }
+    set old {}
+    foreach input $inputs {
+        if {[file isfile $input]} {
+            lappend old -o $input
+        }
+    }
+    run {exec make -C $copy {*}$old $target 2>@1}
+}
+
+test suite_coupling_miss {make coupling fails when a coupling test fails} -body {
+    lassign [planted_miss coupling_miss tests/cases/suite_coupling_miss.patch coupling \
+        {build/extracted/input_pair.spice build/extracted/fold_mirror.spice build/extracted/load_mirror.spice}] \
+        status output
+    list $status [regexp {==== coupling-inside .* FAILED} $output]
+} -result {1 1}
+
+test suite_layout_check_miss {make layout-check-tests fails when a layout check case misses} -body {
+    set inputs [list build/xschem {*}[glob build/gds/*.gds]]
+    lassign [planted_miss layout_check_miss tests/cases/suite_layout_check_miss.patch layout-check-tests $inputs] \
+        status output
+    list $status [regexp {layout check case ring_closed \(magic\) missed: expected fail, got pass} $output]
+} -result {1 1}
+
+# The example is the README's first tcl block, saved in the root of a copy of
+# the layout sources and run there by its first sh block.
+proc readme_example {name {change {}} {environment {}}} {
+    global folder
+    set text [read_file README.md]
+    if {![regexp {```tcl\n(.*?)```} $text -> script] || ![regexp {```sh\n(.*?)```} $text -> commands]} {
+        error "README has no tcl example and commands to run it"
+    }
+    foreach {from to} $change {
+        if {[string first $from $script] < 0} {
+            error "the README's example holds no '$from'"
+        }
+        set script [string map [list $from $to] $script]
+    }
+    set copy $folder/$name
+    file mkdir $copy
+    file copy layout $copy
+    write_file $copy/my_pair.tcl $script
+    write_file $copy/run.sh "set -e\n$commands"
+    set here [pwd]
+    cd $copy
+    set result [run {exec {*}$environment bash run.sh 2>@1}]
+    cd $here
+    return $result
+}
+
+test readme_example {the README's primitive example draws a cell that passes the layout check} -body {
+    lassign [readme_example example] status output
+    set gds $folder/example/build/example/my_pair.gds
+    if {![file exists $gds]} {
         error "the example wrote no GDS:\n$output"
     }
-    lassign [run {exec python3 scripts/check_layout.py build/example/my_pair.gds 2>@1}] check_status check
+    lassign [run {exec python3 scripts/check_layout.py $gds 2>@1}] check_status check
     list $status [regexp {my_pair ports: drain_a drain_b gate_a gate_b source} $output] $check_status \
         [string match "*layout check: pass my_pair (pair)*" $check]
 } -result {0 1 0 1}
+
+test readme_example_refused {the example with a finger count of 7 exits non-zero and says why} -body {
+    lassign [readme_example refused {"fingers 8" "fingers 7"}] status output
+    list $status [string match "*my_pair: finger count '7' must be a positive multiple of 4*" $output] \
+        [file exists $folder/refused/build/example/my_pair.gds]
+} -result {1 1 0}
+
+test readme_example_no_kit {the example with PDK_ROOT on a folder without the kit exits non-zero} -body {
+    file mkdir $folder/nokit
+    lassign [readme_example no_kit {} [list env PDK_ROOT=$folder/nokit HOME=$folder/nokit]] status output
+    list $status [file exists $folder/no_kit/build/example/my_pair.gds]
+} -result {1 0}
 
 finish workflow

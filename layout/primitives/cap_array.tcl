@@ -350,7 +350,7 @@ proc column::cap_array {name parameters} {
     set defaults {bits 4 w 2 l 2 top common bottom_nets {} top_nets {} shield shield}
     set request [column::merge_request cap_array $defaults $parameters]
     dict with request {}
-    if {![string is integer -strict $bits] || $bits < 1 || $bits > 8} {
+    if {![regexp {^[1-9][0-9]*$} $bits] || $bits > 8} {
         error "bit count '$bits' is not an integer from 1 to 8"
     }
     check_cap_size width $w

@@ -22,9 +22,11 @@ proc column::tgate {name parameters} {
             }
         }
     }
+    # The narrowest finger on which column::draw_rows can lay the in and out tracks.
+    set narrowest [format %g [column::snap [expr {[column::track_span 2] + 0.2}]]]
     foreach finger [list $n_width $p_width] {
-        if {[column::track_span 2] > $finger - 0.2} {
-            error "finger width $finger um is too narrow for 2 source and drain tracks"
+        if {$finger < $narrowest} {
+            error "finger width $finger um is too narrow for 2 source and drain tracks, which need at least $narrowest um"
         }
     }
     column::check_nets [list in $in out $out on $on off $off vdd $vdd vss $vss]

@@ -34,28 +34,44 @@ So `make` and `make test` succeed on an open sign-off. Read the last line and `s
 | Command | What it does |
 | --- | --- |
 | `make` | builds every netlist and layout from source and runs `signoff run signoff/column.toml` |
-| `make check-layout` | runs the project's layout check (closed guard rings, end dummies of pairs and mirrors) on every built GDS |
+| `make check-layout` | runs the project's layout check (cell name and class, closed guard rings, end dummies of pairs and mirrors on the body net) on every built GDS |
+| `make layout-check-tests` | runs the layout check's own tests on small planted layouts and on every built GDS |
 | `make coupling` | extracts input_pair, fold_mirror and load_mirror and compares the couplings of each matched pair of nets |
 | `make sizing` | runs the integrator's sizing study and rewrites `doc/sizing.rst` and `sizing/sizes.spice` |
 | `make folding` | sizes and runs three ways of folding the OTA and rewrites `doc/folding.rst`; it runs outside CI |
 | `make row-timing` | times one row window of the sized OTA in its integrator at tt and ss hot, for the CI projection in `doc/ci.rst` |
 | `make test` | runs the project's own tests, the layout check and then the same sign-off |
 
-`make test` ends its own tests with a line `N passed, N failed`. Among them it runs the sizing study again into build/ and fails when the committed page or sizes file differs from that run, so both must be rewritten with `make sizing` and committed whenever the study's sources change. The study runs two ngspice processes at a time unless `SIZING_JOBS` says otherwise. CI runs `.ci/run`, which installs what it needs, calls `make test` and prints `signoff/pending`.
+`make test` ends its own tests with a line `N passed, N failed`. Every suite runs even when an earlier one failed, and each suite exits with status 1 when one of its tests fails, so a suite's own target such as `make coupling` or `make layout-check-tests` fails with it. Among them it runs the sizing study again into build/ and fails when the committed page or sizes file differs from that run, so both must be rewritten with `make sizing` and committed whenever the study's sources change. The study runs two ngspice processes at a time unless `SIZING_JOBS` says otherwise. CI runs `.ci/run`, which installs what it needs, calls `make test` and prints `signoff/pending`.
 
 ## Calling a primitive
 
-Each primitive is a Tcl procedure in the `column` namespace that takes a cell name and a dictionary of parameters, draws the cell in Magic and returns a dictionary that holds its ports. Parameters left out keep their defaults, and a request that the generator cannot draw is refused with an error before anything is painted. The script below draws an NMOS pair of your own inside a p-tap ring and writes its GDS. Save it as `my_pair.tcl` in the project's root and run it there with `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc my_pair.tcl`. In Magic's console, started with the same rcfile from the project's root, type the same lines without the last one and the cell opens in the layout window. `make test` runs this example as written here.
+Each primitive is a Tcl procedure in the `column` namespace that takes a cell name and a dictionary of parameters, draws the cell in Magic and returns a dictionary that holds its ports. Parameters left out keep their defaults, and a request that the generator cannot draw is refused with an error before anything is painted. The script below draws an NMOS pair of your own inside a p-tap ring and writes its GDS. Save it as `my_pair.tcl` in the project's root and run it there:
+
+```sh
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+rm -f build/example/my_pair.gds
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc my_pair.tcl
+test -s build/example/my_pair.gds
+```
+
+The kit's magicrc finds the technology file through `PDK_ROOT`. When it cannot load the sky130A technology it ends Magic with exit status 0 before the script runs, so the last line fails the run when no GDS was written. An error in the script, such as a refused parameter, ends Magic with exit status 1, as `layout/make_cell.tcl` does. In Magic's console, started with the same rcfile from the project's root, type the lines inside the braces of `catch` and the cell opens in the layout window. `make test` runs this example as written here.
 
 ```tcl
-source layout/lib/draw.tcl
-foreach file [lsort [glob layout/primitives/*.tcl]] {
-    source $file
+set status [catch {
+    source layout/lib/draw.tcl
+    foreach file [lsort [glob layout/primitives/*.tcl]] {
+        source $file
+    }
+    set pair [column::diffpair my_pair_core {type n w 4 l 2 fingers 8 rows 2}]
+    column::reference_cell my_pair $pair ptap {gate_a gate_b drain_a drain_b source}
+    puts "my_pair ports: [lsort [dict keys [dict get $pair ports]]]"
+    column::write_gds my_pair build/example/my_pair.gds
+} message]
+if {$status} {
+    puts stderr "my_pair: $message"
+    exit 1
 }
-set pair [column::diffpair my_pair_core {type n w 4 l 2 fingers 8 rows 2}]
-column::reference_cell my_pair $pair ptap {gate_a gate_b drain_a drain_b source}
-puts "my_pair ports: [lsort [dict keys [dict get $pair ports]]]"
-column::write_gds my_pair build/example/my_pair.gds
 quit -noprompt
 ```
 
