@@ -60,7 +60,7 @@ SUITES := $(MAGIC_SUITES) $(TCL_SUITES) layout_check coupling
 
 # Every suite runs even when an earlier one failed, and the target fails at the
 # end if any did. A suite that stops before writing its counts fails the summary.
-own-tests: netlists layouts $(BANK)
+own-tests: netlists layouts $(BANK) $(COUPLING_CELLS:%=build/extracted/%.spice)
 	@mkdir -p build/tests
 	@rm -f build/tests/*.result build/tests/summary
 	@failed=0; \
