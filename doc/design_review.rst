@@ -5,8 +5,9 @@ Design review table
 This document holds the findings of *Design review of the channel plan*, with
 the fixes that *Column readout channel and layout primitives* now carries,
 including the review's later findings 13 to 24, findings 25 to 29 of the
-integrator's sizing study and findings 30 to 34 and 40 to 44 of the review of
-the study's results and of the revised plan. Every row names the bench, spec row, run or check
+integrator's sizing study, findings 30 to 39 of the review of the study's
+results, the extracted banks, the hold switch and the mirrors, and findings 40
+to 44 of the review of the revised plan. Every row names the bench, spec row, run or check
 that covers it, marked "planned" where that part is not built yet, and the row
 of ``signoff/pending`` that keeps it open. Only the layout primitives
 (differential pair, cascode mirror, capacitor array, transmission gate and
@@ -171,9 +172,12 @@ The fix column ends with the sections of the plan that carry the fix.
        fault would then pass its row. The case came up while fix 2 was
        applied.
      - Moderate
-     - The input pair works in weak or moderate inversion with a gm/Id of at
-       least 20 V⁻¹, so gm follows the tail current. The design is not made
-       weaker to let the fault fail (*Integrator*, *Budgets*).
+     - The input pair works in moderate inversion at the gm/Id that the
+       thick-oxide device gives, about 14.5 V⁻¹ for each side at ss and
+       85 °C in the sizing study (725 µS from 50 µA), so gm follows the tail
+       current. The tail is drawn in 20 fingers, so that the fault removes
+       exactly three quarters of them. The design is not made weaker to let
+       the fault fail (*Integrator*, *Budgets*).
      - The settling transients of the sizing study at every condition. With
        an exact quarter of the tail the integrator settles in 4.76 µs to
        6.86 µs at Cin 30 pF and 25 kΩ, against 1.85 µs to 2.61 µs for the
@@ -184,9 +188,10 @@ The fix column ends with the sections of the plan that carry the fix.
 Findings of the sizing study
 ============================
 
-Findings 25 to 29 came from the first runs of the sizing study, and findings
-30 to 34 and 40 to 44 from a review of its results and of the revised plan.
-The figures below are those of ``make sizing`` and ``make folding`` at
+Findings 25 to 29 came from the first runs of the sizing study. Findings 30
+to 39 came from a review of its results, of the extracted banks, of the hold
+switch and of the mirrors, and findings 40 to 44 from a review of the revised
+plan. The figures below are those of ``make sizing`` and ``make folding`` at
 caeacfa, printed in *Integrator sizing study* and *Folding schemes*, unless a
 row names another run. No limit or target was eased.
 
@@ -308,6 +313,66 @@ row names another run. No limit or target was eased.
        summing node with 2.52 pF at ff_hot and 3.47 pF at ss_hot.
      - The passives run of the sizing study, which ``make sizing`` gives
        the bank extracted from its layout.
+   * - 35
+     - The fold mirror's 1% budget was derived for 40 µA sinks and a 10 µA
+       branch, not for the OTA's sizes, and its four recorded attempts varied
+       only area at a 5 µA reference and a ratio of 1 to 8. The row was
+       marked as a stretch row, so it gated nothing and was missing from
+       ``signoff/pending``.
+     - Moderate
+     - The row keeps its 1% limit and gates the sign-off again, and no longer
+       claims to be out of reach. The signoff run at 935d1bf gives -1.60% and
+       +1.65% at 3 sigma over 40 samples. The mirror is redrawn at the OTA's
+       sizes with the OTA, where degeneration and a larger reference current
+       are tried as well as area.
+     - Spec row fold_mirror_ratio_mc, open under
+       ``column:spec:fold_mirror_ratio_mc`` with its best figure.
+   * - 36
+     - A dummy whose vias to the body track are removed still passed the
+       layout check ("32 tied dummies" in input_pair) and LVS, because the
+       check asked only that gate, source and drain share one net, and
+       netgen drops such a device.
+     - Serious
+     - The layout check requires the net of every tied dummy to be the body
+       net of its ring, the well or substrate that the ring's taps join. It
+       also requires the top cell to carry the file's name and to land in
+       the class that ``layout/reference/classes.txt`` states for it, since
+       load_mirror's GDS saved as input_pair.gds had passed as a mirror.
+     - The cases floating input_pair and fold_mirror of
+       ``tests/layout_check.tcl``, built in a copy of the tree with the
+       planted patch ``tests/cases/layout_floating_dummy.patch``, and the
+       renamed and class table cases of the same suite.
+   * - 37
+     - The hold switch bend row read the pedestals at 0.5 V, 1.5 V and 2.5 V
+       only, and missed a larger deviation at 1.9 V.
+     - Minor
+     - The bench reads the pedestal at 11 levels from 0.5 V to 2.5 V, and the
+       row takes the deviation of larger magnitude from their least-squares
+       line. The signoff run at 935d1bf gives -0.22 mV to 0.25 mV over the
+       corners and both supplies against 0.8 mV.
+     - Spec row hold_switch_bend, and the tests hold-bend-* of
+       ``tests/bench_logic.tcl``, among them a dip at 1.9 V alone that the
+       three levels did not see.
+   * - 38
+     - The feedback ratio row divided each bit by the share of all four
+       bits, so a most significant bit 2.1% heavy read as 0.98%.
+     - Minor
+     - Bits 1 to 3 are each judged against their unit count times bit 0, the
+       one-unit bit, measured through its switches in the same way. The
+       signoff run at 935d1bf gives 0.09% to 0.12% against 1%.
+     - Spec row feedback_ratio, and the tests feedback-* of
+       ``tests/bench_logic.tcl``, among them feedback-top-bit, which reads
+       the heavy bit at 2.1%.
+   * - 39
+     - Two 2 pF bus lines read at full bandwidth set a floor of about 770 e
+       from the hold and MUX terms whatever the hold capacitance, so the
+       700 e stretch row cannot be met by this channel.
+     - Minor
+     - The stretch row noise_stretch stays printed and unmet. The datasheet
+       states the floor and the readout bandwidth that would lower it.
+     - Stretch row noise_stretch, measured once the noise bench exists, and
+       the datasheet, open under ``column:spec:noise`` and
+       ``unbuilt:doc:datasheet``.
    * - 40
      - The budget was taken at capacitor low, where every kT/C term through
        Cf is smallest.

@@ -3,18 +3,28 @@ Layout check
 ============
 
 ``scripts/check_layout.py`` reads one GDS with KLayout's Python module and
-judges the guard rings of every cell with transistors and the end dummies of
-every pair and mirror. ``make check-layout`` runs it on the GDS of every
-reference instance and writes one log for each cell under ``build/check``.
-``make test`` runs it too, and two planted faults in ``signoff/column.toml``
-must make it fail.
+judges the guard rings of every cell with transistors, the end dummies of
+every pair and mirror, and the body net of every dummy. ``make check-layout``
+runs it on the GDS of every reference instance with the class that
+``layout/reference/classes.txt`` states for the cell, and writes one log for
+each cell under ``build/check``. ``make test`` runs it too, and two planted
+faults in ``signoff/column.toml`` must make it fail.
 
 The check reads the cell's devices from the layout itself. It flattens the
 single top cell, extracts nfet_g5v0d10v5, pfet_g5v0d10v5 and MIM capacitors
 with KLayout's own netlist extraction, and classifies the cell from the nets
-that it finds. It never reads a label or a cell name, so a generator that drew
-the wrong structure cannot pass by naming it right. The layer numbers come from
-the kit's KLayout layer file under ``$PDK_ROOT``.
+that it finds. It reads no label, so a generator that drew the wrong structure
+cannot pass by naming it right. The layer numbers come from the kit's KLayout
+layer file under ``$PDK_ROOT``.
+
+Usage
+=====
+
+``python3 scripts/check_layout.py [--classes TABLE] CELL.gds`` checks one
+file. The top cell must carry the file's name. With a class table, whose lines
+each hold a cell's name and its class, the cell must be in the table and land
+in the class stated there. A table line that names a cell twice or a class
+that does not exist fails the check, as does a missing table.
 
 Classes
 =======
@@ -63,8 +73,15 @@ In a pair or a mirror, the gates are grouped into rows by overlapping height,
 and the leftmost and rightmost gate of each row must belong to a tied dummy.
 The finding names the row, its height and the end.
 
+In every cell, a tied dummy must sit on its body net, the well or substrate
+that the taps of its ring join. A dummy whose gate, source and drain are tied
+to a net of their own floats. LVS does not see it, because netgen drops a
+device whose three terminals share one net.
+
 The check fails, with one line that says why, on a missing or unreadable GDS,
-on a GDS with no cell or with several top cells, on gates of any other device
+on a GDS with no cell or with several top cells, on a top cell that does not
+carry the file's name, on a cell of another class than its table states, on
+gates of any other device
 than the two 5 V transistors, and on any error of its own. Its last line is
 ``layout check: pass CELL (class)`` or ``layout check: FAIL CELL`` with the
 reason.
@@ -78,8 +95,15 @@ needs it, and runs the check on each. The cases hold closed rings of both
 kinds, gaps of one contact pitch on either side of a ring, gaps in one layer
 at a time, pairs and mirrors missing a dummy at either end or in one row only,
 cells that fit no class, switches with and without dummies, capacitor arrays,
-and a missing, garbled, truncated, empty or two-topped GDS. It also runs the
-check on every cell of the library and expects its class.
+and a missing, garbled, truncated, empty or two-topped GDS. Further cases run
+on the library's own cells. input_pair and fold_mirror are built in a copy of
+the tree with the planted patch ``tests/cases/layout_floating_dummy.patch``,
+which removes every dummy's vias to the body track, and must fail on their
+floating dummies. load_mirror's GDS saved as ``input_pair.gds`` must fail on
+its name, and class tables that state a wrong class, leave a cell out, hold
+an unknown class or are missing must fail. Last, the suite runs the check on
+every cell of the library with the library's class table. It exits with
+status 1 when a case misses, and ``make layout-check-tests`` runs it alone.
 
 .. list-table::
    :header-rows: 1

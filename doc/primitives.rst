@@ -171,6 +171,8 @@ the hold side when it opens. The signal straps run on the left and the gate
 straps on the right, because a gate strap beside a signal strap couples a few
 femtofarads of the gate step into it, about a millivolt on 4 pF. The straps
 run through both rings to the cell's edges, so cells abut in any direction.
+Each row carries the in and out tracks across its diffusion, so every finger
+must be at least 1.32 um wide.
 
 .. list-table::
    :header-rows: 1
@@ -420,7 +422,7 @@ limit comes from.
        differ only in case, or the count of a net list does not match the
        bits
 
-Sizes and the finger, row and unit counts are read only as plain decimal
+Sizes and the finger, row, unit and bit counts are read only as plain decimal
 numbers, because Tcl would otherwise take ``inf``, ``nan`` and hexadecimal as
 sizes and read a count with a leading zero as octal. With the longest fingers,
 the count limits keep the longest mirror row under 1.4 m, well inside the
@@ -433,6 +435,14 @@ The cases are in ``tests/generators.tcl``, ``tests/tgate_tests.tcl`` and
 ``tests/cap_array_tests.tcl``. They include every kind of clash, values that
 are not numbers, negative values, and a value just past each upper limit,
 which is refused, beside the limit itself, which draws.
+
+Each of the three suites also draws one small cell and compares the area of
+every layer painted in it with figures worked out by hand from the drawing
+rules. The cells are an n-well ring, the NMOS half of a transmission gate
+without dummies and a one-bit capacitor array with a split top.
+``tests/cases/rect_paints_nothing.patch`` stops ``column::rect`` from
+painting, and ``tests/generators.tcl`` runs the ring's area test on a patched
+copy under ``build/tests`` and requires it to fail.
 
 Planted fault
 -------------
@@ -497,8 +507,8 @@ bank and switch rows at both supplies unless the table says otherwise.
      - at least 1.0 pC
    * - feedback_ratio
      - ``benches/feedback_bank.sp``
-     - largest error of one bit of feedback_bank against its binary share of
-       the four bits
+     - error of larger magnitude, with its sign, of bits 1 to 3 of
+       feedback_bank against their unit counts times bit 0, the one-unit bit
      - ±1%
    * - feedback_sum_load
      - ``benches/feedback_bank.sp``
@@ -510,8 +520,8 @@ bank and switch rows at both supplies unless the table says otherwise.
      - 2.5 kOhm
    * - hold_switch_bend
      - ``benches/hold_switch.sp``
-     - pedestal on 4 pF at 1.5 V against the straight line through the
-       pedestals at 0.5 V and 2.5 V
+     - deviation of larger magnitude, with its sign, of the pedestals on
+       4 pF at 11 levels from 0.5 V to 2.5 V from their least-squares line
      - ±0.8 mV
    * - hold_switch_mismatch
      - ``benches/hold_switch.sp``
@@ -548,20 +558,25 @@ a charge meter reads the charge that leaves the summing node. The sixth
 selects code 0100, holds its output and steps its summing node by 0.1 V, and
 the charge that it takes, less bit 2's own, is the load that the bank adds to
 the summing node. The meters start from zero at the operating point, so the
-switches' junction leakage adds about 0.01% over the measured window.
+switches' junction leakage adds about 0.01% over the measured window. Bits 1
+to 3 are each compared with their unit count times the charge of bit 0, the
+one-unit bit, so that an error of the heaviest bit is not shared out over the
+bits that it is compared with.
 
 The hold switch bench drives hold_switch and hold_switch_bare through the
 100 kOhm hold resistor into 4 pF, opens them with complementary phases of
-2 ns edges at VDD level, and reads the step of each hold node at 0.5 V,
-1.5 V and 2.5 V. A second hold_switch at 0.5 V gives the difference between
-two samples. A DC sweep with 1 mV across the closed switch gives its
+2 ns edges at VDD level, and reads the step of each hold node at 11 levels
+from 0.5 V to 2.5 V in steps of 0.2 V. The bend is the deviation of larger
+magnitude from the least-squares line through the 11 pedestals. A second
+hold_switch at 0.5 V gives the difference between two samples. A DC sweep with 1 mV across the closed switch gives its
 on-resistance.
 
 ``tests/bench_logic.tcl`` runs the live injection, feedback and hold switch
 decks on stand-in cells of ideal elements, whose answers are known. Its cases
 put the largest and the smallest charge step at different carries, make each
 side of the feedback bench's worst-bit choice the worst, bend the pedestal
-both ways, put a figure just past each limit, and leave out the cell, which
+both ways and at a single level between 0.5 V, 1.5 V and 2.5 V, put a figure
+just past each limit, and leave out the cell, which
 must leave the figures unprinted.
 
 Derivation of the limits
@@ -621,7 +636,7 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/column.toml`` on the
-extracted layouts at commit 2cf5312.
+extracted layouts at commit 935d1bf.
 
 .. list-table::
    :header-rows: 1
@@ -654,7 +669,7 @@ extracted layouts at commit 2cf5312.
      - 1.57 pC
      - ff_hot
    * - feedback_ratio
-     - −0.099%
+     - +0.122%
      - ff_hot
    * - feedback_sum_load
      - 98.6 fF
@@ -663,10 +678,10 @@ extracted layouts at commit 2cf5312.
      - 2.44 kOhm
      - ss_cold
    * - hold_switch_bend
-     - −0.244 mV
+     - +0.250 mV
      - ff_cold, VDD 3.3 V
    * - hold_switch_mismatch
-     - +0.041 mV and −0.038 mV
+     - −0.048 mV and +0.045 mV
      - tt, 40 samples
 
 The spread of fold_mirror comes mostly from its reference, which carries 5 uA
@@ -677,11 +692,12 @@ runs of the same bench, fold_mirror_ratio_mc gave −1.05% and +0.91% with four
 reference fingers of 24 um by 20 um, in a cell 673 um tall, and was met at
 −0.82% and +0.77% only with eight, in a cell 1343 um tall. The fold_mirror
 drawn here is 119 um by 218 um and load_mirror 119 um by 165 um.
-fold_mirror_ratio_mc is therefore unmet. It stays in ``signoff/column.toml``
-with its limit and with the records of these attempts in ``doc/attempts`` as
-``out_of_reach``, marked as a stretch row, because the locked list of open
-items takes no new row of the project's own. Sign-off prints it as missed on
-every run, and it gates nothing.
+fold_mirror_ratio_mc is therefore unmet, and it stays open in
+``signoff/pending`` with its best figure. The records of these attempts are in
+``doc/attempts``. They varied only the area at a 5 uA reference and a ratio of
+1 to 8, so the row is not called out of reach. The fold mirror is redrawn at
+the OTA's sizes with the OTA, where degeneration and a larger reference
+current are tried as well as area.
 
 The supply does not change the bank figures, and the hold switch's pedestal
 changes by a few tenths of a millivolt between 3.0 V and 3.3 V. At tt and
