@@ -437,8 +437,8 @@ are not numbers, negative values, and a value just past each upper limit,
 which is refused, beside the limit itself, which draws.
 
 Each of the three suites also draws one small cell and compares the area of
-every layer painted in it with figures worked out by hand from the drawing
-rules. The cells are an n-well ring, the NMOS half of a transmission gate
+every layer painted in it with figures that the test computes from the
+cell's dimensions and the drawing rules, not from the drawing code. The cells are an n-well ring, the NMOS half of a transmission gate
 without dummies and a one-bit capacitor array with a split top.
 ``tests/cases/rect_paints_nothing.patch`` stops ``column::rect`` from
 painting, and ``tests/generators.tcl`` runs the ring's area test on a patched
