@@ -43,6 +43,12 @@ bench or a cell measures the whole run once on two cores, with
        the noise crossing and settling at every condition, its tests and
        reproduction check, and 481 own tests
      - 718 s
+   * - 2026-12-23
+     - 86b2fa1
+     - the same cells and benches, the hold switch bench at 11 levels, the
+       layout check's cases on floating dummies, names and class tables, the
+       suites' planted misses, and 507 own tests
+     - 663 s
 
 Of the 77 s, the specification rows took 63 s, most of it the 40 pair samples,
 each of which loads the kit's models once. Of the 275 s, the specification
@@ -55,6 +61,7 @@ The sizing study's reproduction check, which reruns ``make sizing`` into
 build/, took 341 s on two cores when run alone in the same clone. Of the
 718 s, the specification rows took 198 s and the planted faults 34 s, and the
 reproduction check took 297 s when run alone on two cores in the same clone.
+Of the 663 s, the specification rows took 252 s and the planted faults 27 s.
 
 Bench projection
 ----------------
