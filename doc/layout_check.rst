@@ -101,9 +101,10 @@ the tree with the planted patch ``tests/cases/layout_floating_dummy.patch``,
 which removes every dummy's vias to the body track, and must fail on their
 floating dummies. load_mirror's GDS saved as ``input_pair.gds`` must fail on
 its name, and class tables that state a wrong class, leave a cell out, hold
-an unknown class or are missing must fail. Last, the suite runs the check on
-every cell of the library with the library's class table. It exits with
-status 1 when a case misses, and ``make layout-check-tests`` runs it alone.
+an unknown class, name a cell twice or are missing must fail. Last, the suite
+runs the check on every cell of the library with the library's class table.
+It exits with status 1 when a case misses, and ``make layout-check-tests``
+runs it alone.
 
 .. list-table::
    :header-rows: 1

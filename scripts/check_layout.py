@@ -46,9 +46,11 @@ def read_classes(path):
             if not words:
                 continue
             name, cell_class = words[0], " ".join(words[1:])
-            if cell_class not in CLASSES or name in classes:
-                raise CheckError(f"{path} line {number} is not a new cell and one of the classes "
-                                 f"({', '.join(CLASSES)}): {line.strip()}")
+            if name in classes:
+                raise CheckError(f"{path} line {number} names {name} a second time")
+            if cell_class not in CLASSES:
+                raise CheckError(f"{path} line {number} gives {name} the class '{cell_class}', "
+                                 f"which is none of {', '.join(CLASSES)}")
             classes[name] = cell_class
     return classes
 

@@ -43,7 +43,8 @@ set cases {
     input_pair renamed fail {FAIL input_pair: [^\n]*renamed/input_pair.gds: the file holds cell load_mirror, not input_pair} {}
     fold_mirror classes_wrong fail {FAIL fold_mirror: is a mirror, where its class is pair} {}
     load_mirror classes_short fail {FAIL load_mirror: [^\n]*layout_classes_short.txt states no class for it} {}
-    hold_switch classes_garbled fail {FAIL hold_switch: [^\n]*layout_classes_garbled.txt line 2 is not a new cell} {}
+    hold_switch classes_garbled fail {FAIL hold_switch: [^\n]*layout_classes_garbled.txt line 2 gives hold_switch the class 'swich', which is none of} {}
+    hold_switch classes_twice fail {FAIL hold_switch: [^\n]*layout_classes_twice.txt line 3 names hold_switch a second time} {}
     feedback_bank classes_missing fail {FAIL feedback_bank: no class table at tests/cases/layout_classes_missing.txt} {}
 }
 
@@ -86,7 +87,7 @@ proc make_case {name source gds} {
             file copy -force build/gds/load_mirror.gds $folder/renamed/$name.gds
             return $folder/renamed/$name.gds
         }
-        classes_wrong - classes_short - classes_garbled - classes_missing {
+        classes_wrong - classes_short - classes_garbled - classes_twice - classes_missing {
             return build/gds/$name.gds
         }
         magic {

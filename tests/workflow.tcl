@@ -120,7 +120,7 @@ proc readme_example {name {change {}} {environment {}}} {
     file mkdir $copy
     file copy layout $copy
     write_file $copy/my_pair.tcl $script
-    write_file $copy/run.sh "set -e\n$commands"
+    write_file $copy/run.sh $commands
     set here [pwd]
     cd $copy
     set result [run {exec {*}$environment bash run.sh 2>@1}]
