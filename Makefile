@@ -1,14 +1,16 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := $(sort $(basename $(notdir $(wildcard layout/reference/*.tcl))))
-LAYOUT_SOURCES := layout/make_cell.tcl layout/lib/draw.tcl $(wildcard layout/primitives/*.tcl)
+BLOCKS := $(sort $(basename $(notdir $(wildcard layout/blocks/*.tcl))))
+CELLS := $(sort $(basename $(notdir $(wildcard layout/reference/*.tcl))) $(BLOCKS))
+LAYOUT_SOURCES := layout/make_cell.tcl $(wildcard layout/lib/*.tcl) $(wildcard layout/primitives/*.tcl)
 COUPLING_CELLS := input_pair fold_mirror load_mirror
 
 SIZING_SOURCES := $(wildcard sizing/*.tcl sizing/decks/*.sp) signoff/column.limits.toml
 
-.PHONY: all layouts netlists signoff test own-tests coupling sizing sizing-check folding clean row-timing
+.PHONY: all layouts netlists signoff test own-tests coupling sizing sizing-check schematics-check folding clean row-timing
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 all: layouts signoff
 
@@ -17,7 +19,7 @@ include mk/layout_check.mk
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/reference/%.tcl build/xschem/%.spice $(LAYOUT_SOURCES)
+build/gds/%.gds: $$(wildcard layout/reference/%.tcl layout/blocks/%.tcl) build/xschem/%.spice $(LAYOUT_SOURCES)
 	@mkdir -p build/gds
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/make_cell.tcl > build/gds/$*.log 2>&1 \
 		|| { cat build/gds/$*.log; exit 1; }
@@ -51,11 +53,20 @@ sizing-check: $(BANK)
 	@diff -u doc/sizing.rst build/sizing/sizing.rst && diff -u sizing/sizes.spice build/sizing/sizes.spice \
 		|| { echo "doc/sizing.rst or sizing/sizes.spice differs from a fresh run of make sizing"; exit 1; }
 
+# The committed schematics must equal a fresh run of their generator.
+schematics-check: sizing/sizes.spice xschem/from_sizes.tcl
+	@mkdir -p build/tests/schematics
+	tclsh xschem/from_sizes.tcl -out build/tests/schematics
+	@for cell in input_pair ota; do \
+		diff -u xschem/$$cell.sch build/tests/schematics/$$cell.sch > /dev/null \
+			|| { echo "xschem/$$cell.sch differs from a fresh run of xschem/from_sizes.tcl"; exit 1; }; \
+	done
+
 signoff: layouts netlists
 	signoff run signoff/column.toml
 
 MAGIC_SUITES := generators tgate_tests cap_array_tests
-TCL_SUITES := bench_checks workflow bench_logic sizing_tests sizing_switch_tests
+TCL_SUITES := bench_checks workflow bench_logic sizing_tests sizing_switch_tests ota_routes from_sizes_tests
 SUITES := $(MAGIC_SUITES) $(TCL_SUITES) layout_check coupling
 
 # Every suite runs even when an earlier one failed, and the target fails at the
@@ -78,6 +89,7 @@ own-tests: netlists layouts $(BANK) $(COUPLING_CELLS:%=build/extracted/%.spice)
 	tclsh tests/layout_check.tcl || failed=1; \
 	$(MAKE) --no-print-directory coupling || failed=1; \
 	$(MAKE) --no-print-directory sizing-check || failed=1; \
+	$(MAKE) --no-print-directory schematics-check || failed=1; \
 	tclsh tests/summary.tcl build/tests $(SUITES) || failed=1; \
 	exit $$failed
 

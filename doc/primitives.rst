@@ -9,7 +9,24 @@ writes one cell with its ports labelled on metal, refuses a request that the
 kit or the matching pattern cannot hold, and is signed off through a
 reference instance at the size that the integrator uses. The procedures live
 in ``layout/primitives``, and the drawing steps that they share live in
-``layout/lib/draw.tcl``.
+``layout/lib``. Sourcing ``layout/lib/draw.tcl``, which holds the drawing
+basics and the checks of sizes and names, loads the rest of the library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Concern
+   * - draw.tcl
+     - grid, shapes, labels, cells, size and name checks
+   * - netlist.tcl
+     - reading device sizes from xschem netlists
+   * - rows.tcl
+     - kit devices, device rows, tap strips and the centroid order
+   * - routing.tcl
+     - vias, metal 3 straps, ties to a ring and the trunks of a block
+   * - rings.tcl
+     - ring loops, reference instances and ringed blocks
 
 Construction
 ============
@@ -18,7 +35,7 @@ Every device is a row of islands. An island is one kit device of ``nf``
 fingers of width ``w`` and length ``l``, drawn by the kit's generator with gate
 contacts at both ends and no guard ring. Its fingers alternate source and drain
 from the left, so an island with an even finger count has a source stripe at
-each end.
+each end. An island may be mirrored, with its drain stripe first.
 
 Over each row run horizontal metal 2 tracks, one for every source or drain net
 of the row across the diffusion and one for every gate net above it. A via on
@@ -68,6 +85,19 @@ single row the piece is the whole palindrome. Every row ends in dummies, and a
 tap strip of the well's type runs between rows to the guard ring, so that long
 fingers stay within 15 um of a tap.
 
+With ``cascode_rows 0`` the mirror has no cascodes. The reference is then a
+diode on ``in``, each output's drain is its output, and ``sources`` may give
+each device a source net of its own, which the OTA degenerates. The cascodes
+may have their own finger width, ``cascode_w``.
+
+Several odd unit counts are allowed. Their odd units sit together in the
+middle, so their centroids lie off the middle by a fraction of a unit pitch.
+When two odd counts are equal, the two devices are taken as a matched pair.
+They end the middle, the right half repeats the left mirrored with the two
+exchanged, and the second half of the units is drawn mirrored, so a turn of
+the block about its middle maps each unit of one device on a unit of the
+other, stripes included. A 3:3 mirror in one row then reads ABABAB.
+
 A unit at the end of a row faces a dummy, while the others face their
 neighbours, so the two nets of a matched pair see the same wiring only when
 the ends of the rows fall equally to both. A single row of a palindrome has
@@ -82,16 +112,20 @@ fall equally, and the coupling test below holds them to it.
      - Meaning
    * - type
      - ``n`` or ``p``
-   * - w, l, cascode_l
-     - finger width, mirror length and cascode length in um
+   * - w, l, cascode_w, cascode_l
+     - finger width and length of the mirror devices and of the cascodes
+       in um; the cascodes take ``w`` unless given
    * - nf
      - fingers of one unit
    * - ratio
-     - units of the reference and of each output, such as ``{1 8 8}``; at most
-       one count may be odd, and that unit sits in the middle
+     - units of the reference and of each output, such as ``{1 13 13}``
    * - rows, cascode_rows
-     - number of mirror rows and of cascode rows, 1 unless given; an odd total
-       of units needs an odd number of rows, and no row may be empty
+     - number of mirror rows and of cascode rows, 1 unless given, and
+       ``cascode_rows 0`` for none; an odd total of units needs an odd
+       number of rows, and no row may be empty
+   * - sources
+     - a source net for each device, reference first, in place of
+       ``source``
    * - outputs
      - output port names, one for each output
    * - in, cascode, source, body

@@ -4,7 +4,11 @@ set status [catch {
     foreach file [lsort [glob layout/primitives/*.tcl]] {
         source $file
     }
-    source layout/reference/$cell.tcl
+    if {[file exists layout/blocks/$cell.tcl]} {
+        source layout/blocks/$cell.tcl
+    } else {
+        source layout/reference/$cell.tcl
+    }
     column::write_gds $cell build/gds/$cell.gds
 } message]
 if {$status} {

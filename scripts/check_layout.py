@@ -1,3 +1,4 @@
+import itertools
 import os
 import re
 import sys
@@ -10,7 +11,7 @@ DRAWN = ["diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", 
 MOS = {"n": "nfet_g5v0d10v5", "p": "pfet_g5v0d10v5"}
 # the kit's LVS deck value; only the number of capacitors is used here
 MIM_AREA_CAP = 2e-15
-CLASSES = ["capacitor array", "switched capacitor bank", "switch", "single device", "pair", "mirror"]
+CLASSES = ["capacitor array", "switched capacitor bank", "switch", "single device", "pair", "mirror", "amplifier"]
 
 
 class CheckError(Exception):
@@ -242,6 +243,12 @@ def is_pair(devices):
     return drains[0] != drains[1] and not gate_nets & {source, *drains}
 
 
+# Two devices of one type that form a pair, as in an amplifier's input.
+def holds_pair(devices):
+    return any(is_pair([first, second]) for first, second in itertools.combinations(devices, 2)
+               if first.kind == second.kind)
+
+
 # A mirror's gate net drives two or more devices that share a source, and is
 # also a diffusion net in the cell: the reference's own drain, or the drain of
 # its cascode. Every other device stacks on a mirror device's drain.
@@ -252,6 +259,10 @@ def is_mirror(devices):
         if len(mirrored) < 2 or gate_net not in diffusion_nets:
             continue
         source = common_net(mirrored)
+        # Degenerated devices have sources of their own, and then the cell
+        # holds the diode and the mirror devices alone.
+        if source is None and all(device.gate_net == gate_net for device in devices):
+            return True
         if source is None or source == gate_net:
             continue
         drains = {net for device in mirrored for net in device.diffusion} - {source}
@@ -280,6 +291,8 @@ def classify(mos, capacitors):
                 return "pair", None
             if is_mirror(devices):
                 return "mirror", None
+        if kinds == {"n", "p"} and not switches and holds_pair(devices):
+            return "amplifier", None
     counts = [f"{sum(1 for item in active if item.kind == kind)} active and "
               f"{sum(1 for item in idle if item.kind == kind)} idle {name} gates"
               for kind, name in MOS.items() if kind in kinds]

@@ -9,7 +9,7 @@ namespace eval sizing {
         pmos_unit {type p width 5 length 4}
         sink {type n width 12 length 4}
         guard {type n width 4 length 0.5}
-        cascode_n {type n width 40 length 2}
+        cascode_n {type n width 20 length 2}
         source_p {type p width 10 length 2}
         cascode_p {type p width 20 length 1}
     }
@@ -23,7 +23,7 @@ namespace eval sizing {
         tail 20
         sink 13
         guard 1
-        cascode_n 3
+        cascode_n 6
         source_p 3
         cascode_p 3
     }

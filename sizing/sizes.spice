@@ -5,17 +5,17 @@
 .param pmos_unit_w=5 pmos_unit_l=4
 .param sink_w=12 sink_l=4
 .param guard_w=4 guard_l=0.5
-.param cascode_n_w=40 cascode_n_l=2
+.param cascode_n_w=20 cascode_n_l=2
 .param source_p_w=10 source_p_l=2
 .param cascode_p_w=20 cascode_p_l=1
 .param pair_fingers=32
 .param tail_fingers=20
 .param sink_fingers=13
 .param guard_fingers=1
-.param cascode_n_fingers=3
+.param cascode_n_fingers=6
 .param source_p_fingers=3
 .param cascode_p_fingers=3
-.param cascode_n_replicas=1 cascode_p_replicas=1
+.param cascode_n_replicas=2 cascode_p_replicas=1
 .param degeneration_resistor_w=1.41 degeneration_resistor_l=14.890
 .param fold_resistor_w=1.41 fold_resistor_l=35.114
 .param top_resistor_w=1.41 top_resistor_l=33.766

@@ -33,9 +33,23 @@ test mirror-cascode-short {a cascode length under the kit minimum} {
     refusal {column::mirror mirror_cascode {type n w 1 l 1 cascode_l 0.3 nf 2 ratio {1 2}}}
 } {length 0.3 um is under the kit minimum of 0.5 um}
 
-test mirror-odd {two odd unit counts have no centroid in one row} {
-    refusal {column::mirror mirror_odd {type p w 1 l 1 nf 2 ratio {1 3}}}
-} {ratio '1 3' has 2 odd unit counts; a common centroid in one row allows one}
+test mirror-odd {two odd unit counts draw, their odd units side by side in the middle} {
+    dict exists [column::mirror mirror_odd {type p w 4 l 1 nf 2 ratio {1 3}}] cell
+} {1}
+
+test mirror-sources {a source name for each device} {
+    refusal {column::mirror mirror_sources {type n w 4 l 1 nf 1 ratio {1 2 2} outputs {out_a out_b} cascode_rows 0 sources {source_ref source_a}}}
+} {2 source names for 3 devices}
+
+test mirror-cascode-rows {a negative cascode row count} {
+    refusal {column::mirror mirror_cascode_rows {type n w 4 l 1 nf 1 ratio {1 2} cascode_rows -1}}
+} {row count '-1' is not a positive integer}
+
+test mirror-plain {without cascodes the reference is a diode and each device has its own source} {
+    set drawn [column::mirror mirror_plain {type n w 8 l 1 nf 1 ratio {1 2 2} outputs {out_a out_b} \
+        cascode_rows 0 sources {source_ref source_a source_b}}]
+    lsort [dict keys [dict get $drawn ports]]
+} {in out_a out_b source_a source_b source_ref}
 
 test mirror-ratio {a ratio that is not an integer} {
     refusal {column::mirror mirror_ratio {type n w 1 l 1 nf 2 ratio {1 2.5}}}
@@ -68,6 +82,22 @@ test centroid-odd-first {the odd count sits in the middle} {
 test centroid-odd-last {the odd count sits in the middle in the other order} {
     column::centroid_order {4 4 1}
 } {0 1 0 1 2 1 0 1 0}
+
+test centroid-odd-pair {a pair of equal odd counts ends the middle and swaps on the right} {
+    column::centroid_order {1 3 3}
+} {1 2 1 0 2 1 2}
+
+test centroid-odd-pair-reversed {the same with the pair first} {
+    column::centroid_order {3 3 1}
+} {0 1 0 2 1 0 1}
+
+test centroid-odd-equal {two equal odd counts alone alternate} {
+    column::centroid_order {3 3}
+} {0 1 0 1 0 1}
+
+test centroid-odd-three {three equal odd counts have no one pair and stay a palindrome} {
+    column::centroid_order {1 2 1 1}
+} {1 0 2 3 1}
 
 test centroid-unequal {unequal counts interleave evenly} {
     column::centroid_order {2 6}

@@ -4,21 +4,13 @@ K {}
 V {}
 S {}
 E {}
-N -300 0 -220 0 {}
-N 220 0 300 0 {}
-N -300 -80 -180 -80 {}
-N -180 -80 180 -80 {}
-N 180 -80 180 -30 {}
-N -180 -80 -180 -30 {}
-N -180 0 0 0 {}
-N 0 0 180 0 {}
-N 0 0 0 140 {}
-N 0 140 300 140 {}
-N -180 30 -180 80 {}
-N -300 80 -180 80 {}
-N 180 30 180 80 {}
-N 180 80 300 80 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 0 0 0 {name=MA[31:0]
+C {ipin.sym} -400 0 0 0 {name=p1 lab=gate_a}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=gate_b}
+C {iopin.sym} -400 80 0 0 {name=p3 lab=drain_a}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=drain_b}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=source}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=body}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MA[31:0]
 W=10
 L=1
 nf=1
@@ -32,7 +24,11 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 1 {name=MB[31:0]
+C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=drain_a}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gate_a}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=source}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=body}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 0 {name=MB[31:0]
 W=10
 L=1
 nf=1
@@ -46,9 +42,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {ipin.sym} -300 0 0 0 {name=p1 lab=gate_a}
-C {ipin.sym} 300 0 0 1 {name=p2 lab=gate_b}
-C {iopin.sym} -300 -80 0 1 {name=p3 lab=source}
-C {iopin.sym} 300 140 0 0 {name=p4 lab=body}
-C {iopin.sym} -300 80 0 1 {name=p5 lab=drain_a}
-C {iopin.sym} 300 80 0 0 {name=p6 lab=drain_b}
+C {lab_pin.sym} 220 30 0 1 {name=l5 sig_type=std_logic lab=drain_b}
+C {lab_pin.sym} 180 0 0 1 {name=l6 sig_type=std_logic lab=gate_b}
+C {lab_pin.sym} 220 -30 0 1 {name=l7 sig_type=std_logic lab=source}
+C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=body}
+T {Written by xschem/from_sizes.tcl from sizing/sizes.spice. Change the sizes file or the script, not this file.} -400 -120 0 0 0.3 0.3 {}

@@ -35,46 +35,48 @@ proc column::split_rows {order count} {
 # each output. The units form one palindrome, which the mirror rows and the
 # cascode rows each cut into point-symmetric pieces, so every device shares
 # the centroid of each block. Each row ends in a dummy at both sides, and a
-# tap strip runs between rows.
+# tap strip runs between rows. With no cascode rows the reference is a diode
+# and each output's drain is its output. sources gives each device its own
+# source net, for degeneration, in place of the one source.
 proc column::mirror {name parameters} {
-    set defaults {type n w 1 l 1 cascode_l 1 nf 2 ratio {1 1} outputs {out} \
-        rows 1 cascode_rows 1 in in cascode cascode source source body body}
+    set defaults {type n w 1 l 1 cascode_w "" cascode_l 1 nf 2 ratio {1 1} outputs {out} \
+        rows 1 cascode_rows 1 in in cascode cascode source source sources {} body body}
     set request [column::merge_request mirror $defaults $parameters]
     dict with request {}
+    if {$cascode_w eq ""} {
+        set cascode_w $w
+    }
     column::check_device $type $w $l $nf
-    column::check_device $type $w $cascode_l $nf
+    set cascoded [expr {$cascode_rows ne "0"}]
+    if {$cascoded} {
+        column::check_count "row count" $cascode_rows [dict get $column::count_limits rows]
+    }
+    if {$cascoded} {
+        column::check_device $type $cascode_w $cascode_l $nf
+    }
     if {[llength $ratio] < 2} {
         error "ratio '$ratio' needs the reference and at least one output"
     }
     if {[llength $outputs] != [llength $ratio] - 1} {
         error "[llength $outputs] output names for [expr {[llength $ratio] - 1}] outputs"
     }
-    set odd 0
+    if {[llength $sources] && [llength $sources] != [llength $ratio]} {
+        error "[llength $sources] source names for [llength $ratio] devices"
+    }
     set total 0
     foreach units $ratio {
         if {![regexp {^[1-9][0-9]*$} $units]} {
             error "ratio entry '$units' is not a positive integer"
         }
-        incr odd [expr {$units % 2}]
         set total [expr {$total + $units}]
-    }
-    if {$odd > 1} {
-        error "ratio '$ratio' has $odd odd unit counts; a common centroid in one row allows one"
     }
     set limit [dict get $column::count_limits units]
     if {$total > $limit} {
         error "ratio '$ratio' holds $total units, over the limit of $limit, which keeps the cell well inside Magic's coordinates"
     }
     set names [list $in {*}$outputs]
-    set middles {}
-    foreach net $names {
-        if {$net eq $in} {
-            lappend middles mid_ref
-        } elseif {[string match out_* $net]} {
-            lappend middles mid_[string range $net 4 end]
-        } else {
-            lappend middles mid_$net
-        }
+    if {![llength $sources]} {
+        set sources [lrepeat [llength $ratio] $source]
     }
     set roles [list in]
     set nets [list in $in]
@@ -84,47 +86,95 @@ proc column::mirror {name parameters} {
         lappend nets "output $index" $net
         incr index
     }
-    lappend nets cascode $cascode source $source body $body
-    foreach role $roles middle $middles {
-        lappend nets "inner net of $role" $middle
+    if {$cascoded} {
+        lappend nets cascode $cascode
+    }
+    set distinct [column::unique $sources]
+    set index 1
+    foreach net $distinct {
+        lappend nets [expr {[llength $distinct] == 1 ? "source" : "source $index"}] $net
+        incr index
+    }
+    lappend nets body $body
+    set middles {}
+    if {$cascoded} {
+        foreach net $names {
+            if {$net eq $in} {
+                lappend middles mid_ref
+            } elseif {[string match out_* $net]} {
+                lappend middles mid_[string range $net 4 end]
+            } else {
+                lappend middles mid_$net
+            }
+        }
+        foreach role $roles middle $middles {
+            lappend nets "inner net of $role" $middle
+        }
     }
     column::check_nets $nets
-    # Outputs of equal units pair in turn, and so do their inner nets. An
-    # output left over with as many units as the reference pairs only its inner
-    # net with the reference's, because the reference's drain is also the gate.
+    set drains [expr {$cascoded ? $middles : $names}]
+    # Outputs of equal units pair in turn, and so do their inner nets and
+    # sources. An output left over with as many units as the reference pairs
+    # only its inner net or source with the reference's, because the
+    # reference's drain is also the gate.
     set pairs {}
     set waiting [dict create]
     for {set k 1} {$k < [llength $names]} {incr k} {
         set units [lindex $ratio $k]
         if {[dict exists $waiting $units]} {
             set j [dict get $waiting $units]
-            lappend pairs [list [lindex $names $j] [lindex $names $k]] [list [lindex $middles $j] [lindex $middles $k]]
+            lappend pairs [list [lindex $names $j] [lindex $names $k]]
+            if {$cascoded} {
+                lappend pairs [list [lindex $middles $j] [lindex $middles $k]]
+            }
+            if {[lindex $sources $j] ne [lindex $sources $k]} {
+                lappend pairs [list [lindex $sources $j] [lindex $sources $k]]
+            }
             dict unset waiting $units
         } else {
             dict set waiting $units $k
         }
     }
     if {[dict exists $waiting [lindex $ratio 0]]} {
-        lappend pairs [list [lindex $middles 0] [lindex $middles [dict get $waiting [lindex $ratio 0]]]]
+        set k [dict get $waiting [lindex $ratio 0]]
+        if {$cascoded} {
+            lappend pairs [list [lindex $middles 0] [lindex $middles $k]]
+        }
+        if {[lindex $sources 0] ne [lindex $sources $k]} {
+            lappend pairs [list [lindex $sources 0] [lindex $sources $k]]
+        }
     }
+    # Where the order exchanges a matched pair between its halves, the second
+    # half of the units is drawn mirrored, drain stripe first, so that a turn
+    # of the block about its middle maps each unit of one on a unit of the
+    # other. A palindrome keeps every unit as it is.
     set order [column::centroid_order $ratio]
+    set exchanged [expr {$order ne [lreverse $order]}]
     set dummy [dict create dummy 1]
     set layout_rows {}
+    set position 0
     foreach piece [column::split_rows $order $rows] {
         set islands [list $dummy]
         foreach device $piece {
-            lappend islands [dict create gate $in source $source drain [lindex $middles $device]]
+            lappend islands [dict create gate $in source [lindex $sources $device] drain [lindex $drains $device] \
+                mirror [expr {$exchanged && 2 * $position >= $total}]]
+            incr position
         }
         lappend islands $dummy
         lappend layout_rows [dict create type $type w $w l $l nf $nf islands $islands]
     }
-    foreach piece [column::split_rows $order $cascode_rows] {
-        set islands [list $dummy]
-        foreach device $piece {
-            lappend islands [dict create gate $cascode source [lindex $middles $device] drain [lindex $names $device]]
+    if {$cascoded} {
+        set position 0
+        foreach piece [column::split_rows $order $cascode_rows] {
+            set islands [list $dummy]
+            foreach device $piece {
+                lappend islands [dict create gate $cascode source [lindex $middles $device] drain [lindex $names $device] \
+                    mirror [expr {$exchanged && 2 * $position >= $total}]]
+                incr position
+            }
+            lappend islands $dummy
+            lappend layout_rows [dict create type $type w $cascode_w l $cascode_l nf $nf islands $islands]
         }
-        lappend islands $dummy
-        lappend layout_rows [dict create type $type w $w l $cascode_l nf $nf islands $islands]
     }
     column::new_cell $name
     set drawn [column::draw_rows $layout_rows $body 1 $pairs]
@@ -135,8 +185,12 @@ proc column::mirror {name parameters} {
         box values [column::snap $x1]um [column::snap $y1]um [column::snap $x2]um [column::snap $y2]um
         label $net c metal3
     }
+    set ports [list $in {*}$outputs]
+    if {$cascoded} {
+        lappend ports $cascode
+    }
     set index 1
-    foreach net [list $in {*}$outputs $cascode $source] {
+    foreach net [concat $ports [column::unique $sources]] {
         column::label_port $net $index metal3 {*}[dict get $straps ports $net]
         incr index
     }

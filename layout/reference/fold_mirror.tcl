@@ -1,6 +1,6 @@
 set devices [column::read_netlist build/xschem/fold_mirror.spice]
 set unit_fingers 1
-column::check_mirror_devices $devices {{MREF MCREF} {MA MCA} {MB MCB}}
+column::check_mirror_devices $devices {MREF MA MB} {MCREF MCA MCB}
 set ratio {}
 foreach name {MREF MA MB} {
     lappend ratio [column::unit_count [dict get $devices $name] $unit_fingers]

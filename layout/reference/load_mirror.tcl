@@ -1,6 +1,6 @@
 set devices [column::read_netlist build/xschem/load_mirror.spice]
 set unit_fingers 1
-column::check_mirror_devices $devices {{MREF MCREF} {MOUT MCOUT}}
+column::check_mirror_devices $devices {MREF MOUT} {MCREF MCOUT}
 set ratio {}
 foreach name {MREF MOUT} {
     lappend ratio [column::unit_count [dict get $devices $name] $unit_fingers]

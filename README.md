@@ -1,6 +1,6 @@
 # Column readout primitives
 
-This repository holds a library of Magic Tcl layout primitives for the SKY130 5 V devices used at 3.3 V (nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 and res_xhigh_po), and the reference column channel for flat-panel X-ray readout that is built from them. The channel integrates a pixel's charge in a folded-cascode integrator, samples it before and after the transfer, and drives a loaded output bus. This release holds the primitives: the common-centroid differential pair, the cascode current mirror, the binary-weighted MIM capacitor array, the transmission gate with half-size dummies and the two guard rings, with reference instances of the integrator's feedback and injection banks and of the hold switch.
+This repository holds a library of Magic Tcl layout primitives for the SKY130 5 V devices used at 3.3 V (nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 and res_xhigh_po), and the reference column channel for flat-panel X-ray readout that is built from them. The channel integrates a pixel's charge in a folded-cascode integrator, samples it before and after the transfer, and drives a loaded output bus. This release holds the primitives: the common-centroid differential pair, the cascode current mirror, the binary-weighted MIM capacitor array, the transmission gate with half-size dummies and the two guard rings, with reference instances of the integrator's feedback and injection banks and of the hold switch, and the integrator's folded-cascode OTA, drawn whole from the primitives.
 
 ## Tools
 
@@ -84,12 +84,13 @@ The parameters of each primitive and the requests that it refuses are listed in 
 | layout/primitives | one Magic Tcl generator for each primitive |
 | layout/lib | drawing procedures that the generators share |
 | layout/reference | the reference instances, each sized from its schematic's netlist |
-| xschem | schematics and symbols, one pair for each cell |
+| layout/blocks | blocks drawn from the primitives, each sized from its schematic's netlist |
+| xschem | schematics and symbols, one pair for each cell, and the script that writes the OTA's and its primitives' schematics from the sizes file |
 | benches | ngspice decks for sign-off |
 | sizing | the integrator's sizing study, its decks, its choices and the sizes file that it writes |
 | signoff | the sign-off configuration, the locked specification and the open items |
 | scripts | the layout check |
-| doc | primitives, layout check, design review, sizing study, folding schemes and CI time |
+| doc | primitives, OTA, layout check, design review, sizing study, folding schemes and CI time |
 | tests | the project's own tests, with their inputs in tests/cases and planted faults in tests/faults |
 
 Everything under build/ is made from source and is never committed. The locked specification `signoff/column.limits.toml` is a copy of the project's lock and is never edited here.
