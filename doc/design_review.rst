@@ -432,6 +432,61 @@ plan's own figures, come to 663 e, so the term misses only by the plan's
 rounding. *Folding schemes* compares the chosen sinks under the tail with sinks
 above it, degenerated or long.
 
+Findings of the OTA build
+=========================
+
+Findings 45 to 47 came from drawing the OTA of *Folded-cascode OTA* and from
+redrawing its mirrors at its sizes. The mirror figures are those of
+``signoff sim`` runs of the bench kept as
+``doc/attempts/mirror_ratio_ota_sizes.sp``, made on the working tree before
+1966128 and recorded in ``doc/attempts``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 45
+     - The study's NMOS cascode finger of 40 um puts the middle of its
+       diffusion 20 um from the nearest p-tap, and Magic's rules report
+       LU.2 (at most 15 um) on the drawn OTA.
+     - Moderate
+     - The study takes fingers of 20 um, twice as many, with the same total
+       width and a replica of two fingers.
+     - DRC of ``ota`` in ``signoff run``.
+   * - 46
+     - Redrawn at the OTA's sizes without cascodes, fold_mirror misses
+       fold_mirror_ratio at every corner, 25.3% at ss_hot. Its reference sits
+       about 1.0 V above its source, while the folding nodes keep the sinks
+       near the triode region, so the sinks give 5.0% less than 13 times the
+       reference at tt at 0.27 V, and 19.1% less at 0.175 V. Degeneration,
+       a second reference finger and four times the area leave this in place.
+       A sink reference under a cascode of the folding level gave the ratio
+       exactly, but in a run of ``benches/ota.sp`` on that variant, which is
+       not kept, the OTA's least middle gain fell to 67.6 dB at ff_hot and
+       its phase margin went unmeasured at ss_hot.
+     - Serious
+     - The signed-off fold_mirror stays the cascoded 1:8 mirror, and the OTA
+       keeps the study's sinks. The sinks' headroom goes back to the sizing
+       study, with the folding level and the reference's drain voltage as
+       its variables.
+     - fold_mirror_ratio on the cascoded mirror, the records in
+       ``doc/attempts``, and ``column:spec:fold_mirror_ratio_mc``.
+   * - 47
+     - Redrawn at the OTA's sizes, 3:3 units of 10 um by 2 um, load_mirror
+       misses load_mirror_ratio_mc with -5.3% to +5.4% at 3σ on its
+       extracted netlist, about 2% at 1σ.
+     - Moderate
+     - The signed-off load_mirror stays at 6:6 units of 24 um by 19.5 um. In
+       the OTA the same spread moves the output branch, which CDS removes
+       as offset, and the PMOS mirror's area goes back to the sizing study
+       with the sinks.
+     - load_mirror_ratio_mc on the signed-off cell.
+
 Open and clear items
 ====================
 
