@@ -273,15 +273,17 @@ proc sizing::nodeset {condition inputs output} {
 # A pair that steers more current into a folding node than its sink takes
 # lifts the node to the tail and cuts the output stage off. Starting the
 # solution there shows whether that second state exists.
-# The degenerated sinks' sources start at their level, since the kit's
-# resistor also has operating points far outside the supply.
+# Every node on a resistor starts at its level, since the kit's resistor also
+# has operating points far outside the supply.
 proc sizing::latch_nodeset {condition} {
     variable resistances
     set vdd [dict get $condition vdd]
     set levels [list out 1.9 xota.fold_a [expr {$vdd - 0.2}] xota.tail [expr {$vdd - 0.2}] \
-        xota.mirror [expr {$vdd - 0.3}] xota.fold_b 0.9]
+        xota.mirror [expr {$vdd - 0.3}] xota.fold_b 0.9 \
+        xota.fold_replica 0.26 xota.top_replica [expr {$vdd - 0.25}]]
     if {[dict get $resistances degeneration] > 0} {
-        lappend levels xota.sink_a_source 0.1 xota.sink_b_source 0.1
+        lappend levels xota.sink_a_source 0.1 xota.sink_b_source 0.1 \
+            xota.sink_reference_source 0.1 xota.bias_cascode_p_source 0.1
     }
     return ".nodeset [join [lmap {node level} $levels {format "v(%s)=%s" $node $level}] { }]"
 }

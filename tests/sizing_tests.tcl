@@ -615,8 +615,9 @@ proc with_counts {counts script} {
 
 # the tail's share
 
-# 60 uA of sinks under an 80 uA tail, whose bias replicas come out whole
-set short_sinks {tail 16 sink 12 cascode_n 4 cascode_p 8 source_p 8 guard 0}
+# 60 uA of sinks under an 80 uA tail, whose bias replicas come out whole. The
+# NMOS cascodes keep the 160 um of width that they had at 40 um fingers.
+set short_sinks {tail 16 sink 12 cascode_n 8 cascode_p 8 source_p 8 guard 0}
 
 test sizing-netlist-tail-fours {a tail of 14 fingers} {
     refusal {with_counts {tail 14} {sizing::ota_netlist}}

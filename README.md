@@ -42,7 +42,7 @@ So `make` and `make test` succeed on an open sign-off. Read the last line and `s
 | `make row-timing` | times one row window of the sized OTA in its integrator at tt and ss hot, for the CI projection in `doc/ci.rst` |
 | `make test` | runs the project's own tests, the layout check and then the same sign-off |
 
-`make test` ends its own tests with a line `N passed, N failed`. Every suite runs even when an earlier one failed, and each suite exits with status 1 when one of its tests fails, so a suite's own target such as `make coupling` or `make layout-check-tests` fails with it. Among them it runs the sizing study again into build/ and fails when the committed page or sizes file differs from that run, so both must be rewritten with `make sizing` and committed whenever the study's sources change. The study runs two ngspice processes at a time unless `SIZING_JOBS` says otherwise. CI runs `.ci/run`, which installs what it needs, calls `make test` and prints `signoff/pending`.
+`make test` ends its own tests with a line `N passed, N failed`. Every suite runs even when an earlier one failed, and each suite exits with status 1 when one of its tests fails, so a suite's own target such as `make coupling` or `make layout-check-tests` fails with it. Among them it runs the sizing study again into build/ and fails when the committed page or sizes file differs from that run, so both must be rewritten with `make sizing` and committed whenever the study's sources change. It also writes the schematics of the OTA and of input_pair again from the sizes file with `xschem/from_sizes.tcl` and fails when a committed schematic differs. The study runs two ngspice processes at a time unless `SIZING_JOBS` says otherwise. CI runs `.ci/run`, which installs what it needs, calls `make test` and prints `signoff/pending`.
 
 ## Calling a primitive
 
