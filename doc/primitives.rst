@@ -76,7 +76,7 @@ Cascode current mirror
 ``column::mirror NAME PARAMETERS`` draws a low-voltage cascode mirror. The
 mirror devices share the gate net ``in``, which is the drain of the reference
 cascode, and the cascode devices take their gate from the port ``cascode``.
-The units of all devices form one palindrome. The mirror devices fill
+The units of all devices form one palindrome, except for a matched pair of odd counts as described below. The mirror devices fill
 ``rows`` rows and the cascodes ``cascode_rows`` rows above them, and each block
 cuts the palindrome into consecutive pieces whose sizes read the same from both
 ends. Each row then holds its partner from the other end of the block in

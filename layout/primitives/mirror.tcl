@@ -32,9 +32,10 @@ proc column::split_rows {order count} {
 }
 
 # Low-voltage cascode mirror. ratio lists the units of the reference and of
-# each output. The units form one palindrome, which the mirror rows and the
-# cascode rows each cut into point-symmetric pieces, so every device shares
-# the centroid of each block. Each row ends in a dummy at both sides, and a
+# each output. The units form one palindrome, or with a matched pair of odd
+# counts a sequence that reverses into itself with the pair exchanged, which
+# the mirror rows and the cascode rows each cut into point-symmetric pieces,
+# so every device shares the centroid of each block, the pair's nearly. Each row ends in a dummy at both sides, and a
 # tap strip runs between rows. With no cascode rows the reference is a diode
 # and each output's drain is its output. sources gives each device its own
 # source net, for degeneration, in place of the one source.
@@ -50,8 +51,6 @@ proc column::mirror {name parameters} {
     set cascoded [expr {$cascode_rows ne "0"}]
     if {$cascoded} {
         column::check_count "row count" $cascode_rows [dict get $column::count_limits rows]
-    }
-    if {$cascoded} {
         column::check_device $type $cascode_w $cascode_l $nf
     }
     if {[llength $ratio] < 2} {
