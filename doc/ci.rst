@@ -49,6 +49,12 @@ bench or a cell measures the whole run once on two cores, with
        layout check's cases on floating dummies, names and class tables, the
        suites' planted misses, and 507 own tests
      - 663 s
+   * - 2026-12-23
+     - 56a269e
+     - the same cells with the OTA through DRC, LVS and extraction, the OTA
+       bench at five corners and both supplies, its second routes, the
+       schematics' reproduction check and 546 own tests
+     - 720 s
 
 Of the 77 s, the specification rows took 63 s, most of it the 40 pair samples,
 each of which loads the kit's models once. Of the 275 s, the specification
@@ -62,6 +68,7 @@ build/, took 341 s on two cores when run alone in the same clone. Of the
 718 s, the specification rows took 198 s and the planted faults 34 s, and the
 reproduction check took 297 s when run alone on two cores in the same clone.
 Of the 663 s, the specification rows took 252 s and the planted faults 27 s.
+Of the 720 s, the specification rows took 284 s and the planted faults 30 s.
 
 Bench projection
 ----------------
@@ -114,3 +121,10 @@ header leaves out the kit's legacy discrete models, and a bench that loads the
 kit's whole section pays more on every run. A bench that adds the BEF path,
 the pixel model or the output stages also costs more for each microsecond
 simulated.
+
+The OTA bench, ``benches/ota.sp``, runs ten times in each CI, once for every
+corner and supply. One run on the extracted OTA took 6.4 s of CPU at tt and
+3.3 V and 6.0 s at ss_hot and 3.0 V, model loading included, timed as user
+plus system CPU of ``ngspice -b`` on the decks of the signoff run at 1966128.
+It is not one of the five channel benches of the projection above, and its
+ten runs add about a minute of CPU.
