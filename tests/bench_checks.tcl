@@ -114,16 +114,6 @@ proc planted_copy {name patch} {
     return $copy
 }
 
-proc outcome {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return "error: $message"
-    }
-    if {$message eq ""} {
-        return pass
-    }
-    return "fail: $message"
-}
-
 test pair_live {the live pair bench agrees with the second route} -body {
     outcome {check_pair .}
 } -result pass

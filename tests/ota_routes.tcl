@@ -394,16 +394,6 @@ proc routes::check_live {root} {
     return [join $problems \n]
 }
 
-proc outcome {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return "error: $message"
-    }
-    if {$message eq ""} {
-        return pass
-    }
-    return "fail: $message"
-}
-
 proc past {value tolerance side} {
     if {$side eq "high"} {
         return [expr {$value * (1 + $tolerance) * 1.001}]

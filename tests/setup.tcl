@@ -16,6 +16,18 @@ proc refusal {script} {
     return "accepted"
 }
 
+# A check that returns nothing passes, one that returns words fails with them,
+# and one that stops with an error is neither.
+proc outcome {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return "error: $message"
+    }
+    if {$message eq ""} {
+        return pass
+    }
+    return "fail: $message"
+}
+
 # The counts go to build/tests/SUITE.result for tests/summary.tcl.
 proc finish {suite} {
     set passed $tcltest::numTests(Passed)

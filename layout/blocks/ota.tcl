@@ -161,36 +161,36 @@ foreach name [list {*}$tail_units {*}$sink_units {*}$cascode_units] {
         error "device $name is not drawn as one-finger instances"
     }
 }
-proc units_of {devices names} {
+proc ota::units_of {devices names} {
     return [lmap name $names {dict get [ota::device $devices $name] fingers}]
 }
-proc size_of {devices name} {
+proc ota::size_of {devices name} {
     set device [ota::device $devices $name]
     return [dict create w [column::finger_width $device] l [dict get $device l]]
 }
 
 # blocks from the input up: name, ring, body net and routed nets
 set blocks {}
-set core [column::diffpair ota_pair_core [dict merge [size_of $devices MPA] [dict create type p \
+set core [column::diffpair ota_pair_core [dict merge [ota::size_of $devices MPA] [dict create type p \
     fingers [dict get $pair fingers] rows 4 gate_a inp gate_b inm drain_a fold_a drain_b fold_b source tail]]]
 lappend blocks [list [column::ringed ota_pair $core nwell] tail {inp inm fold_a fold_b tail}]
-set core [column::mirror ota_tail_core [dict merge [size_of $devices MREF] [dict create type p nf 1 \
-    ratio [units_of $devices $tail_units] in ibias outputs {tail vbn vcn} source vdd cascode_rows 0 rows 3]]]
+set core [column::mirror ota_tail_core [dict merge [ota::size_of $devices MREF] [dict create type p nf 1 \
+    ratio [ota::units_of $devices $tail_units] in ibias outputs {tail vbn vcn} source vdd cascode_rows 0 rows 3]]]
 lappend blocks [list [column::ringed ota_tail $core nwell] vdd {ibias tail vbn vcn vdd}]
-set cascode [size_of $devices MQA]
-set core [column::mirror ota_load_core [dict merge [size_of $devices MOA] [dict create type p nf 1 \
-    cascode_w [dict get $cascode w] cascode_l [dict get $cascode l] ratio [units_of $devices {MOA MOB}] \
+set cascode [ota::size_of $devices MQA]
+set core [column::mirror ota_load_core [dict merge [ota::size_of $devices MOA] [dict create type p nf 1 \
+    cascode_w [dict get $cascode w] cascode_l [dict get $cascode l] ratio [ota::units_of $devices {MOA MOB}] \
     in mirror outputs {out} cascode vcp source vdd rows 1 cascode_rows 1]]]
 lappend blocks [list [column::ringed ota_load $core nwell] vdd {mirror out vcp vdd}]
 set core [ota::single_core ota_replica_p_core [list \
     [ota::row $devices MQREP [list [dict create gate vcp source top_replica drain vcp]]]]]
 lappend blocks [list [column::ringed ota_replica_p $core nwell] vdd {vcp top_replica}]
-set core [column::mirror ota_cascode_core [dict merge [size_of $devices MNA] [dict create type n nf 1 \
-    ratio [units_of $devices $cascode_units] in vcn outputs {mirror out} \
+set core [column::mirror ota_cascode_core [dict merge [ota::size_of $devices MNA] [dict create type n nf 1 \
+    ratio [ota::units_of $devices $cascode_units] in vcn outputs {mirror out} \
     sources {fold_replica fold_a fold_b} cascode_rows 0 rows 1]]]
 lappend blocks [list [column::ringed ota_cascode $core ptap] vss {vcn mirror out fold_replica fold_a fold_b}]
-set core [column::mirror ota_sink_core [dict merge [size_of $devices MSA] [dict create type n nf 1 \
-    ratio [units_of $devices $sink_units] in vbn outputs {fold_a fold_b} \
+set core [column::mirror ota_sink_core [dict merge [ota::size_of $devices MSA] [dict create type n nf 1 \
+    ratio [ota::units_of $devices $sink_units] in vbn outputs {fold_a fold_b} \
     sources {sink_reference sink_a sink_b} cascode_rows 0 rows 3]]]
 lappend blocks [list [column::ringed ota_sink $core ptap] vss {vbn fold_a fold_b sink_reference sink_a sink_b}]
 set core [ota::single_core ota_single_n_core [list \

@@ -31,6 +31,26 @@ proc column::split_rows {order count} {
     return $pieces
 }
 
+# The order's units cut into rows, each ending in a dummy at both sides, with
+# each device's gate, source and drain nets.
+proc column::mirror_rows {order count exchanged type w l nf gates sources drains} {
+    set total [llength $order]
+    set dummy [dict create dummy 1]
+    set rows {}
+    set position 0
+    foreach piece [column::split_rows $order $count] {
+        set islands [list $dummy]
+        foreach device $piece {
+            lappend islands [dict create gate [lindex $gates $device] source [lindex $sources $device] \
+                drain [lindex $drains $device] mirror [expr {$exchanged && 2 * $position >= $total}]]
+            incr position
+        }
+        lappend islands $dummy
+        lappend rows [dict create type $type w $w l $l nf $nf islands $islands]
+    }
+    return $rows
+}
+
 # Low-voltage cascode mirror. ratio lists the units of the reference and of
 # each output. The units form one palindrome, or with a matched pair of odd
 # counts a sequence that reverses into itself with the pair exchanged, which
@@ -149,31 +169,11 @@ proc column::mirror {name parameters} {
     # other. A palindrome keeps every unit as it is.
     set order [column::centroid_order $ratio]
     set exchanged [expr {$order ne [lreverse $order]}]
-    set dummy [dict create dummy 1]
-    set layout_rows {}
-    set position 0
-    foreach piece [column::split_rows $order $rows] {
-        set islands [list $dummy]
-        foreach device $piece {
-            lappend islands [dict create gate $in source [lindex $sources $device] drain [lindex $drains $device] \
-                mirror [expr {$exchanged && 2 * $position >= $total}]]
-            incr position
-        }
-        lappend islands $dummy
-        lappend layout_rows [dict create type $type w $w l $l nf $nf islands $islands]
-    }
+    set layout_rows [column::mirror_rows $order $rows $exchanged $type $w $l $nf \
+        [lrepeat [llength $ratio] $in] $sources $drains]
     if {$cascoded} {
-        set position 0
-        foreach piece [column::split_rows $order $cascode_rows] {
-            set islands [list $dummy]
-            foreach device $piece {
-                lappend islands [dict create gate $cascode source [lindex $middles $device] drain [lindex $names $device] \
-                    mirror [expr {$exchanged && 2 * $position >= $total}]]
-                incr position
-            }
-            lappend islands $dummy
-            lappend layout_rows [dict create type $type w $cascode_w l $cascode_l nf $nf islands $islands]
-        }
+        lappend layout_rows {*}[column::mirror_rows $order $cascode_rows $exchanged $type $cascode_w $cascode_l $nf \
+            [lrepeat [llength $ratio] $cascode] $middles $names]
     }
     column::new_cell $name
     set drawn [column::draw_rows $layout_rows $body 1 $pairs]
