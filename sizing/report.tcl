@@ -438,13 +438,15 @@ where no count up to 64 does." ""
         lappend rows [list $name \
             "[dict get $switch nfingers] x [dict get $switch nwidth]/[dict get $switch nlength]" \
             "[dict get $switch pfingers] x [dict get $switch pwidth]/[dict get $switch plength]" \
-            [format %.0f [dict get $switch ron_max]] [format %.0f [dict get $result ron]] \
+            [expr {[dict get $switch ron_max] eq "none" ? "select_pole" : [format %.0f [dict get $switch ron_max]]}] \
+            [format %.0f [dict get $result ron]] \
             "[dict get $result ron_condition], [format %.1f [dict get $result ron_level]] V" \
             [format %.1f [expr {[dict get $result charge] * 1e15}]] \
-            [expr {[dict get $result met] ? "met" : "unmet"}]]
+            [expr {[dict get $result met] eq "" ? [dict get $study verdicts select_pole verdict] : ([dict get $result met] ? "met" : "unmet")}]]
     }
     lappend text "On-resistance is the worst over 0.5 V to 2.5 V and all conditions. Charge is\
-the largest that the switch releases when it opens." ""
+the largest that the switch releases when it opens. The select switches are judged by the\
+target select_pole instead of a limit of their own." ""
     lappend text [table {Switch NMOS PMOS "Limit (Ohm)" "Worst (Ohm)" Where "Charge (fC)" Verdict} $rows] ""
     return "[join $text \n]\n"
 }

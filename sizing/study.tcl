@@ -262,6 +262,7 @@ proc sizing::study {conditions {parts all}} {
     variable targets
     variable hold_options
     variable feedback_units
+    variable vref
 
     set crossings [crossing_conditions]
     set everywhere [concat $conditions $crossings]
@@ -272,8 +273,9 @@ proc sizing::study {conditions {parts all}} {
     set whole [expr {$parts eq "all"}]
     set switches [switch_choices]
     set decks [ota_decks $conditions $passives]
+    set decks [dict merge $decks [switch_decks $conditions $switches]]
     if {$whole} {
-        set decks [dict merge $decks [device_decks $conditions] [switch_decks $conditions $switches]]
+        set decks [dict merge $decks [device_decks $conditions]]
     }
     foreach condition $crossings {
         set name [dict get $condition name]
@@ -283,10 +285,9 @@ proc sizing::study {conditions {parts all}} {
     }
     set folders [run_decks $decks]
     set tables {}
-    set switch_results {}
+    set switch_results [switch_results $conditions $switches $folders]
     if {$whole} {
         set tables [device_tables $conditions $folders]
-        set switch_results [switch_results $conditions $switches $folders]
     }
     set ota [ota_results $conditions $passives $folders]
     set noise [noise_results $everywhere $passives $folders]
@@ -360,6 +361,9 @@ proc sizing::study {conditions {parts all}} {
         dict set details $name linearity_offsets [line_deviation $output_levels \
             [lmap offset [dict get $result offsets] {expr {($offset - [lindex [dict get $result offsets] 0]) / $beta}}] $span]
         dict set details $name beta $beta
+        set select [switch_table [file join [run_folder $folders [switch_run select $condition]] ron.txt]]
+        dict set figures select_pole $name [select_pole_ratio $select $vref [dict get $result feedback] \
+            [tcl::mathfunc::max {*}[dict get $result ugfs]] $beta]
         set sink_gmid [expr {$sink_effective / [figure $op sink_current $name]}]
         set tail_gmid [expr {[figure $op tail_gm $name] / [figure $op tail_current $name]}]
         set sink_error [mirror_error [mismatch_coefficient n] [unit_area sink] 1 [dict get $counts sink] $sink_gmid]

@@ -4,11 +4,12 @@ proc sizing::switch_choices {} {
     # the hold time constant by at most 10%. These are the hold_switch sizes.
     dict set choices hold [dict create nwidth 3.5 nlength 0.5 nfingers 2 \
         pwidth 5 plength 0.5 pfingers 2 ron_max 2500 purpose "sample and hold, BEF and AFT"]
-    # The switches on both plates of the 2 pF bit put 2 Ron x 2 pF in the
-    # feedback path, held to 1% of the closed-loop time constant
-    # 1/(2 pi 7 MHz 0.055) = 413 ns, so Ron at most 1 kOhm.
-    dict set choices select [dict create nwidth 5 nlength 0.5 nfingers 6 \
-        pwidth 5 plength 0.5 pfingers 6 ron_max 1000 purpose "feedback bit select"]
+    # These are the feedback bank's drawn switches. The two of the selected
+    # bit put their series resistance and Cf in the feedback path, a pole
+    # that the target select_pole holds ten times above the loop's crossover,
+    # so they have no on-resistance limit of their own.
+    dict set choices select [dict create nwidth 2 nlength 0.5 nfingers 2 \
+        pwidth 2 plength 0.5 pfingers 2 ron_max none purpose "feedback bit select"]
     # The reset switch empties the whole 7.5 pF bank in 20 time constants
     # within 0.5 us (about 2e-9 left), so Ron at most 25 ns / 7.5 pF.
     dict set choices reset [dict create nwidth 3.5 nlength 0.5 nfingers 2 \
@@ -29,6 +30,9 @@ proc sizing::switch_fingers {switch} {
     foreach key {nwidth nlength nfingers pwidth plength pfingers ron_max} {
         if {![dict exists $switch $key]} {
             error "switch has no $key"
+        }
+        if {$key eq "ron_max" && [dict get $switch $key] eq "none"} {
+            continue
         }
         if {![number [dict get $switch $key]] || [dict get $switch $key] <= 0} {
             error "switch $key '[dict get $switch $key]' is not a positive number"
@@ -117,10 +121,44 @@ proc sizing::switch_results {conditions switches folders} {
             error "no condition for switch $name"
         }
         set ron_max [dict get $switch ron_max]
+        set met [expr {$ron_max eq "none" ? "" : [lindex $ron 0] <= $ron_max}]
         dict set results $name [dict create \
             ron [lindex $ron 0] ron_condition [lindex $ron 1] ron_level [lindex $ron 2] \
             charge [lindex $charge 0] charge_condition [lindex $charge 1] charge_level [lindex $charge 2] \
-            ron_max $ron_max met [expr {[lindex $ron 0] <= $ron_max}]]
+            ron_max $ron_max met $met]
     }
     return $results
+}
+
+# The pole of the selected bit's two select switches in series with Cf, over
+# the loop's crossover, the unity-gain frequency times the feedback factor.
+# The summing-node switch sits at VREF and the output switch at each level of
+# the on-resistance table, so the worst series resistance is the one at VREF
+# plus the table's largest.
+proc sizing::select_pole_ratio {rows vref feedback ugf beta} {
+    foreach {what value} [list feedback $feedback "unity-gain frequency" $ugf "feedback factor" $beta] {
+        if {![number $value] || $value <= 0} {
+            error "$what '$value' is not a positive number"
+        }
+    }
+    set at_vref ""
+    set largest ""
+    foreach row $rows {
+        foreach key {level ron} {
+            if {![dict exists $row $key] || ![number [dict get $row $key]] || [dict get $row $key] <= 0} {
+                error "on-resistance row '$row' has no positive $key"
+            }
+        }
+        if {abs([dict get $row level] - $vref) < 1e-6} {
+            set at_vref [dict get $row ron]
+        }
+        if {$largest eq "" || [dict get $row ron] > $largest} {
+            set largest [dict get $row ron]
+        }
+    }
+    if {$at_vref eq ""} {
+        error "the on-resistance table has no row at VREF $vref V"
+    }
+    set pole [expr {1.0 / (2 * acos(-1) * ($at_vref + $largest) * $feedback)}]
+    return [expr {$pole / ($ugf * $beta)}]
 }

@@ -34,6 +34,8 @@ namespace eval sizing {
             about "the same by slewing, closed-loop pole and slow mode"}
         quarter_settling {limit 5e-6 sense min pick greatest unit us scale 1e6 where all
             about "the same with an exact quarter of the tail, which must miss the 5 us row somewhere"}
+        select_pole {limit 10 sense min unit "" scale 1 where all
+            about "pole of the selected bit's select switches and Cf over the loop's crossover at Cin 10 pF"}
         mirror_error {limit 1.0 sense max unit % scale 1 where all
             about "3 sigma ratio error of the sink and tail mirrors"}
         hold_noise {limit 660 sense max unit e scale 1 where noise

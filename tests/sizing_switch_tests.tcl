@@ -135,5 +135,41 @@ test switch-ron-operating-point {the swept on-resistance within 2% of V/I at 1 u
     expr {$forced > 0 && abs($swept - $forced) <= 0.02 * $forced}
 } {1}
 
+# The select rule by hand: 1 kOhm at VREF and 3 kOhm at most elsewhere give
+# 4 kOhm with 2 pF, a pole of 19.894 MHz, against a crossover of 1 MHz.
+proc select_rows {pairs} {
+    return [lmap {level ron} $pairs {dict create level $level ron $ron}]
+}
+set select_low {0.5 1000 1.5 3000 2.5 1400}
+set select_high {0.5 1000 1.5 1400 2.5 3000}
+
+test select-pole-hand {the pole over the crossover against the hand value} {
+    format %.4f [sizing::select_pole_ratio [select_rows $select_low] 0.5 2e-12 8e6 0.125]
+} {19.8944}
+
+test select-pole-largest-last {the largest resistance at the last level} {
+    format %.4f [sizing::select_pole_ratio [select_rows $select_high] 0.5 2e-12 8e6 0.125]
+} {19.8944}
+
+test select-pole-past {a crossover just past a tenth of the pole falls under 10} {
+    expr {[sizing::select_pole_ratio [select_rows $select_low] 0.5 2e-12 [expr {19.8944e6 / 10 * 1.0002 / 0.125}] 0.125] < 10}
+} {1}
+
+test select-pole-within {a crossover just within a tenth of the pole stays over 10} {
+    expr {[sizing::select_pole_ratio [select_rows $select_low] 0.5 2e-12 [expr {19.8944e6 / 10 * 0.9998 / 0.125}] 0.125] > 10}
+} {1}
+
+test select-pole-no-vref {a table without a row at VREF} {
+    refusal {sizing::select_pole_ratio [select_rows {0.6 1000 1.5 3000}] 0.5 2e-12 8e6 0.125}
+} {the on-resistance table has no row at VREF 0.5 V}
+
+test select-pole-garbled {a row whose resistance is a word} {
+    refusal {sizing::select_pole_ratio [select_rows {0.5 1000 1.5 high}] 0.5 2e-12 8e6 0.125}
+} {on-resistance row 'level 1.5 ron high' has no positive ron}
+
+test select-pole-no-ugf {a unity-gain frequency that is missing} {
+    refusal {sizing::select_pole_ratio [select_rows $select_low] 0.5 2e-12 {} 0.125}
+} {unity-gain frequency '' is not a positive number}
+
 file mkdir build/tests
 finish sizing_switch_tests
