@@ -21,8 +21,8 @@
 .param top_resistor_w=1.41 top_resistor_l=33.766
 .param hold_switch_nw=3.5 hold_switch_nl=0.5 hold_switch_nfingers=2
 .param hold_switch_pw=5 hold_switch_pl=0.5 hold_switch_pfingers=2
-.param select_switch_nw=5 select_switch_nl=0.5 select_switch_nfingers=6
-.param select_switch_pw=5 select_switch_pl=0.5 select_switch_pfingers=6
+.param select_switch_nw=2 select_switch_nl=0.5 select_switch_nfingers=2
+.param select_switch_pw=2 select_switch_pl=0.5 select_switch_pfingers=2
 .param reset_switch_nw=3.5 reset_switch_nl=0.5 reset_switch_nfingers=2
 .param reset_switch_pw=5 reset_switch_pl=0.5 reset_switch_pfingers=2
 .param mux_switch_nw=1.5 mux_switch_nl=0.5 mux_switch_nfingers=1
