@@ -25,6 +25,10 @@ build/gds/%.gds: $$(wildcard layout/reference/%.tcl layout/blocks/%.tcl) build/x
 		|| { cat build/gds/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+# the integrator builds the blocks that it places from their own scripts and netlists
+build/gds/integrator.gds: layout/blocks/ota.tcl $(foreach cell,feedback_bank hold_switch injection_bank,layout/reference/$(cell).tcl) \
+	$(foreach cell,ota feedback_bank hold_switch injection_bank injection_driver,build/xschem/$(cell).spice)
+
 build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
 	signoff extract signoff/column.toml $*
 	@test -s $@ || { echo "signoff wrote no $@"; exit 1; }
@@ -66,7 +70,7 @@ signoff: layouts netlists
 	signoff run signoff/column.toml
 
 MAGIC_SUITES := generators tgate_tests cap_array_tests
-TCL_SUITES := bench_checks workflow bench_logic sizing_tests sizing_switch_tests ota_routes from_sizes_tests
+TCL_SUITES := bench_checks workflow bench_logic sizing_tests sizing_switch_tests ota_routes from_sizes_tests linearity_fit time_step
 SUITES := $(MAGIC_SUITES) $(TCL_SUITES) layout_check coupling
 
 # Every suite runs even when an earlier one failed, and the target fails at the

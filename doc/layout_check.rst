@@ -54,6 +54,12 @@ gate is on that net too is a tied dummy.
      - one device type, a gate net that drives two or more devices with a
        common source and is also a diffusion net of the cell, and every other
        device stacked on a drain of those devices
+   * - amplifier
+     - both device types, two devices of one type that form a pair, and no
+       transmission gate that would make the cell a switch or a bank
+   * - integrator
+     - as amplifier, with MIM capacitors and at least one NMOS and one PMOS
+       device that join the same two diffusion nets from different gate nets
 
 A transmission gate is a pair of diffusion nets joined by exactly one NMOS
 gate net and one PMOS gate net, which differ. Idle devices on a switch's nets
@@ -68,6 +74,12 @@ and of metal 1, and every PMOS gate inside a closed loop of n-tap, local
 interconnect and metal 1. A loop is closed when the merged layer holds a
 polygon with a hole around the gate, so a ring broken anywhere, by however
 little, fails. Each open layer gives its own finding.
+
+Amplifiers and integrators are judged on their rings and on the body nets of
+their dummies. The row-end rule is not applied to them, because they also hold
+single devices, drivers and switches whose rows need no end dummies. The pair
+and mirror primitives that they place carry the rule in their own reference
+cells.
 
 In a pair or a mirror, the gates are grouped into rows by overlapping height,
 and the leftmost and rightmost gate of each row must belong to a tied dummy.

@@ -1,6 +1,6 @@
 XSCHEM_CELLS = $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 XSCHEM_RCFILE = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-XSCHEM_NETLIST = xschem -n -s -q -x --rcfile $(XSCHEM_RCFILE) --tcl 'set undo_type memory; set lvs_netlist 1'
+XSCHEM_NETLIST = xschem -n -s -q -x --rcfile $(XSCHEM_RCFILE) --tcl 'set undo_type memory; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
 .PHONY: netlists
 netlists: $(XSCHEM_CELLS:%=build/xschem/%.spice)
@@ -22,3 +22,6 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@.tmp || { echo "$@: no .subckt $* line" >&2; rm -f $@.tmp; exit 1; }
 	@! grep -q 'IS MISSING' $@.tmp || { echo "$@: missing symbol" >&2; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
+
+# a block's netlist holds the subcircuits of the cells that it places
+build/xschem/integrator.spice: $(foreach cell,ota feedback_bank hold_switch injection_bank injection_driver,xschem/$(cell).sch xschem/$(cell).sym)

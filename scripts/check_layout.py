@@ -11,7 +11,8 @@ DRAWN = ["diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", 
 MOS = {"n": "nfet_g5v0d10v5", "p": "pfet_g5v0d10v5"}
 # the kit's LVS deck value; only the number of capacitors is used here
 MIM_AREA_CAP = 2e-15
-CLASSES = ["capacitor array", "switched capacitor bank", "switch", "single device", "pair", "mirror", "amplifier"]
+CLASSES = ["capacitor array", "switched capacitor bank", "switch", "single device", "pair", "mirror", "amplifier",
+           "integrator"]
 
 
 class CheckError(Exception):
@@ -271,6 +272,14 @@ def is_mirror(devices):
     return False
 
 
+# An NMOS and a PMOS device on the same two diffusion nets, with gates on
+# different nets, as in a transmission gate among other devices.
+def holds_transmission_gate(devices):
+    return any({first.kind, second.kind} == {"n", "p"} and first.diffusion == second.diffusion
+               and first.gate_net != second.gate_net
+               for first, second in itertools.combinations(devices, 2))
+
+
 def classify(mos, capacitors):
     active = [item for item in mos if item.active]
     idle = [item for item in mos if not item.active]
@@ -292,6 +301,8 @@ def classify(mos, capacitors):
             if is_mirror(devices):
                 return "mirror", None
         if kinds == {"n", "p"} and not switches and holds_pair(devices):
+            if capacitors and holds_transmission_gate(devices):
+                return "integrator", None
             return "amplifier", None
     counts = [f"{sum(1 for item in active if item.kind == kind)} active and "
               f"{sum(1 for item in idle if item.kind == kind)} idle {name} gates"

@@ -26,6 +26,8 @@ set cases {
     two_devices magic fail {two_devices: fits no class: found 4 active and 0 idle nfet_g5v0d10v5 gates \(2 devices} {}
     inverter magic fail {inverter: fits no class: found 2 active and 0 idle nfet_g5v0d10v5 gates, 2 active and 0 idle pfet_g5v0d10v5 gates} {}
     amplifier magic pass {pass amplifier \(amplifier\)} {}
+    integrator magic pass {pass integrator \(integrator\)} {}
+    integrator_no_switch magic pass {pass integrator_no_switch \(amplifier\)} {integrator\)}
     switch_dummies magic pass {pass switch_dummies \(switch\)} {}
     switch_bare magic pass {pass switch_bare \(switch\)} {}
     switch_same_gate magic fail {switch_same_gate: fits no class} {}
