@@ -126,7 +126,7 @@ test sizing-targets-at {every target passes a figure at its limit} {
 
 test sizing-targets-count {every target of the plan is judged above} {
     dict size $sizing::targets
-} {19}
+} {20}
 
 # Every target at its limit in each of its conditions, with some values
 # replaced; returns the verdict, value and condition of the targets named.

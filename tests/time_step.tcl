@@ -57,32 +57,40 @@ proc steps::figure {log name} {
     return $value
 }
 
-# The index of the deck's one tran line and its four fields. A deck with
-# another count of tran lines is refused, since its copy would differ from
-# signoff's run in more than the step.
-proc steps::tran_line {lines} {
+# The index and four fields of each tran line of the deck. A bench that
+# scales its stimulus runs a first transient before its measured one, and
+# both take the fine step. A deck without a tran line, or a tran line
+# without a maximum step, is refused.
+proc steps::tran_lines {lines} {
     set found [lsearch -all -regexp $lines {(?i)^\s*\.?tran\M}]
-    if {[llength $found] != 1} {
-        error "the deck has [llength $found] tran lines, not one"
+    if {![llength $found]} {
+        error "the deck has no tran line"
     }
-    set index [lindex $found 0]
-    set line [lindex $lines $index]
-    if {![regexp {(?i)^\s*\.?tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> print stop start maximum]} {
-        error "the tran line '[string trim $line]' does not give print step, stop, start and maximum step"
+    set entries {}
+    foreach index $found {
+        set line [lindex $lines $index]
+        if {![regexp {(?i)^\s*\.?tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> print stop start maximum]} {
+            error "the tran line '[string trim $line]' does not give print step, stop, start and maximum step"
+        }
+        lappend entries [list $index $print $stop $start $maximum]
     }
-    return [list $index $print $stop $start $maximum]
+    return $entries
 }
 
+# the maximum step of the measured transient, the last one
 proc steps::maximum_step {deck} {
-    return [lindex [tran_line [split $deck \n]] end]
+    return [lindex [tran_lines [split $deck \n]] end end]
 }
 
-# the deck with its print step and maximum step both set to step
+# the deck with the print step and maximum step of every tran line set to step
 proc steps::with_step {deck step} {
     set lines [split $deck \n]
-    lassign [tran_line $lines] index print stop start
-    regexp {(?i)^\s*\.?tran} [lindex $lines $index] command
-    return [join [lreplace $lines $index $index "$command $step $stop $start $step"] \n]
+    foreach entry [tran_lines $lines] {
+        lassign $entry index print stop start
+        regexp {(?i)^\s*\.?tran} [lindex $lines $index] command
+        set lines [lreplace $lines $index $index "$command $step $stop $start $step"]
+    }
+    return [join $lines \n]
 }
 
 proc steps::compare {name own fine tolerance} {
@@ -203,25 +211,40 @@ test parse_twice {a log with the figure twice fails} -body {
     outcome {steps::figure "error_pct = 0.0126\nerror_pct = 0.0127" error_pct}
 } -result "error: the log prints error_pct 2 times"
 
-test rewrite {each bench's tran line alone takes the fine step} -body {
-    dict map {bench row} $steps::benches {
-        set lines [split [steps::read_file benches/$bench.sp] \n]
-        set changed [split [steps::with_step [join $lines \n] 5n] \n]
-        set index [lindex [steps::tran_line $lines] 0]
-        list [lindex $changed $index] [expr {[lreplace $changed $index $index] eq [lreplace $lines $index $index]}]
+# Each bench's tran lines after the rewrite, and whether every other line
+# is left as it was.
+proc rewritten {bench} {
+    set lines [split [steps::read_file benches/$bench.sp] \n]
+    set changed [split [steps::with_step [join $lines \n] 5n] \n]
+    set indices [lmap entry [steps::tran_lines $lines] {lindex $entry 0}]
+    set trans [lmap index $indices {lindex $changed $index}]
+    foreach index [lsort -integer -decreasing $indices] {
+        set lines [lreplace $lines $index $index]
+        set changed [lreplace $changed $index $index]
     }
-} -result {settling {{tran 5n 14u 0 5n} 1} linearity {{tran 5n 239.5u 0 5n} 1}}
+    return [list $trans [expr {$lines eq $changed}]]
+}
+
+test rewrite {each bench's tran lines alone take the fine step} -body {
+    dict map {bench row} $steps::benches {rewritten $bench}
+} -result {settling {{{tran 5n 14u 0 5n} {tran 5n 14u 0 5n}} 1} linearity {{{tran 5n 19.5u 0 5n} {tran 5n 239.5u 0 5n}} 1}}
 
 test rewrite_none {a deck without a tran line fails} -body {
     outcome {steps::with_step ".control\nop\nprint v(out)\n.endc" 5n}
-} -result "error: the deck has 0 tran lines, not one"
+} -result "error: the deck has no tran line"
 
-test rewrite_two {a deck with two tran lines fails} -body {
-    outcome {steps::with_step ".control\ntran 10n 14u 0 20n\nreset\n  tran 10n 14u\n.endc" 5n}
-} -result "error: the deck has 2 tran lines, not one"
+test rewrite_two {both tran lines of a deck take the fine step} -body {
+    steps::with_step ".control\ntran 10n 2u 0 20n\nreset\n  tran 10n 14u 0 20n\n.endc" 5n
+} -result ".control\ntran 5n 2u 0 5n\nreset\n  tran 5n 14u 0 5n\n.endc"
 
 test rewrite_short {a tran line without a maximum step fails} -body {
-    outcome {steps::with_step ".control\ntran 10n 14u\n.endc" 5n}
+    outcome {steps::with_step ".control\ntran 10n 14u 0 20n\ntran 10n 14u\n.endc" 5n}
 } -result "error: the tran line 'tran 10n 14u' does not give print step, stop, start and maximum step"
+
+test own_step {the measured transient's maximum step is the bench's step} -body {
+    dict map {bench row} $steps::benches {
+        steps::maximum_step [steps::read_file benches/$bench.sp]
+    }
+} -result {settling 20n linearity 50n}
 
 finish time_step
