@@ -55,6 +55,13 @@ bench or a cell measures the whole run once on two cores, with
        bench at five corners and both supplies, its second routes, the
        schematics' reproduction check and 546 own tests
      - 720 s
+   * - 2026-12-23
+     - f996906
+     - the same cells with the integrator through DRC, LVS and extraction,
+       the settling and linearity benches at five corners, both supplies
+       and 40 samples, the tail_quarter fault, the time step comparison,
+       the linearity fit's tests and 585 own tests
+     - 1521 s
 
 Of the 77 s, the specification rows took 63 s, most of it the 40 pair samples,
 each of which loads the kit's models once. Of the 275 s, the specification
@@ -69,6 +76,10 @@ build/, took 341 s on two cores when run alone in the same clone. Of the
 reproduction check took 297 s when run alone on two cores in the same clone.
 Of the 663 s, the specification rows took 252 s and the planted faults 27 s.
 Of the 720 s, the specification rows took 284 s and the planted faults 30 s.
+Of the 1521 s, the specification rows took 855 s, the planted faults 90 s, and
+LVS and extraction 67 s each. The specification rows took 571 s more than at
+56a269e, for the 100 runs of the two integrator benches, whose timings below
+add up to about 14 CPU minutes.
 
 Bench projection
 ----------------
@@ -128,3 +139,74 @@ corner and supply. One run on the extracted OTA took 6.4 s of CPU at tt and
 plus system CPU of ``ngspice -b`` on the decks of the signoff run at 1966128.
 It is not one of the five channel benches of the projection above, and its
 ten runs add about a minute of CPU.
+
+Integrator benches
+------------------
+
+The settling and linearity benches each run ten times for the corners and 40
+times for the mismatch samples. One run on the extracted integrator, model
+loading included, took the CPU seconds below, timed as user plus system CPU
+of ``ngspice -b`` with signoff's start-up file on the decks of the signoff run
+at 65c95ba.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt, 3.0 V (s)
+     - ss_hot, 3.0 V (s)
+     - 50 runs, CPU minutes
+   * - settling, two transients of 14 us
+     - 3.6
+     - 3.8
+     - 3.1
+   * - linearity, a 20 us warm-up cycle and then twelve 20 us cycles
+     - 13.6
+     - 13.3
+     - 11.3
+
+Both benches take their cost from their time points. Settling runs at most
+20 ns a step and linearity at most 50 ns, and ``tests/time_step.tcl`` checks
+both against a 5 ns step at tt in every CI, at about 2.5 CPU minutes, most of
+it the 5 ns linearity run.
+
+The linearity bench spends about 0.046 s of CPU on each simulated
+microsecond, with the model loading of about 1.5 s taken off. The projection
+of the plan's 250 channel bench runs takes the benches still to come at
+twice that rate, for the sample-and-hold stage, the buffers, the mux and the
+pixel model that they add, with 2 s of loading a run. A row run simulates
+three 20 us windows, and a corner run two more rows for the injection code
+search, about 7.5 s and 11 s. The noise bench is .noise runs at the transfer
+operating point, taken at 8 s a run, about what the OTA bench costs, and a
+crosstalk run one window of the extracted channel pair at 8 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+   * - settling, measured
+     - 50
+     - 3.1
+   * - linearity, measured
+     - 50
+     - 11.3
+   * - noise, projected
+     - 50
+     - 6.7
+   * - row, projected
+     - 50
+     - 6.8
+   * - crosstalk, projected
+     - 50
+     - 6.7
+   * - total
+     - 250
+     - 34.6
+
+The total stays well inside the 84 CPU minutes that the plan leaves for the
+bench runs, so no bench needs a shorter form now. The three benches still to
+come add about 20 CPU minutes, about 10 minutes on two cores, to the 1521 s
+of the run at f996906, which projects CI at about 36 minutes before their
+cells and faults.

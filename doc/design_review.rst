@@ -4,15 +4,14 @@ Design review table
 
 This document holds the findings of *Design review of the channel plan*, with
 the fixes that *Column readout channel and layout primitives* now carries,
-including the review's later findings 13 to 24, findings 25 to 29 of the
+including finding 22 of the review's later findings, findings 25 to 29 of the
 integrator's sizing study, findings 30 to 39 of the review of the study's
 results, the extracted banks, the hold switch and the mirrors, and findings 40
 to 44 of the review of the revised plan. Every row names the bench, spec row, run or check
 that covers it, marked "planned" where that part is not built yet, and the row
-of ``signoff/pending`` that keeps it open. Only the layout primitives
-(differential pair, cascode mirror, capacitor array, transmission gate and
-guard rings) and the sizing study exist so far, so most covering tests are
-planned.
+of ``signoff/pending`` that keeps it open. The layout primitives, the banks,
+the hold switch, the OTA, the integrator and the sizing study exist so far,
+so the covering tests of the later stages are planned.
 
 Findings of the review
 ======================
@@ -40,8 +39,11 @@ The fix column ends with the sections of the plan that carry the fix.
        plates of every bit and tie switches to VREF, with the shorted_unit
        fault that LVS must catch, and spec row feedback_sum_load, which
        measures the load that the bank adds to the summing node at code 0100
-       with the unused bits tied off. The noise bench at every corner is
-       planned. Open under ``column:spec:noise``.
+       with the unused bits tied off. The integrator's settling and linearity
+       benches run the extracted bank at code 0100 with the unused bits tied
+       to VREF at every corner and in 40 samples (CI run at f996906, see
+       *Integrator*). The noise bench at every corner is planned. Open under
+       ``column:spec:noise``.
    * - 2
      - The stated currents gave 14 to 16 nV/√Hz of white noise rather than
        12, because the kit's NMOS thermal noise factor is about 1.3. Flicker
@@ -103,9 +105,12 @@ The fix column ends with the sections of the plan that carry the fix.
      - The linearity charges come through a cap_mim_m3_1 test capacitor and
        are scaled to 2.0 V of output at each corner. The settling step and
        the crosstalk full scale are scaled the same way (*Verification*).
-     - Linearity bench at ff cold and ss hot (planned). Open under
-       ``column:spec:linearity``, and under ``column:spec:settling`` and
-       ``column:spec:crosstalk`` for the scaled step and full scale.
+     - Spec rows linearity and settling at every corner and both supplies,
+       whose benches step a cap_mim_m3_1 test capacitor and scale the step by
+       a first run so that the output moves 2.0 V at that corner (CI run at
+       f996906, 0.0247% and 2.60 µs at worst, see *Integrator*). The
+       crosstalk full scale is planned, open under
+       ``column:spec:crosstalk``.
    * - 7
      - Plain cascodes cannot reach 82 dB of open-loop gain at the bottom of
        the output range. At ss they give 65 to 77 dB at most.
@@ -118,8 +123,12 @@ The fix column ends with the sections of the plan that carry the fix.
        and VDD 3.0 V the sized OTA gives 56.8 dB at 0.5 V and 75.4 dB at
        0.7 V at 85 °C, short of the profile at both, and integrating the
        profile over 11 outputs gives at most 0.036% of linearity error
-       (``doc/sizing.rst``). The linearity bench is planned, open under
-       ``column:spec:linearity``.
+       (``doc/sizing.rst``). Spec rows linearity and linearity_mc hold the
+       drawn integrator to 0.1% over 11 charges at Cin 10 pF, and give at
+       most 0.0247% at ss_hot and 3.3 V and 0.0151% over 40 samples (CI run
+       at f996906), so the profile is enough for linearity. The OTA's gain
+       rows stay open under ``column:spec:ota_gain_mid`` and
+       ``column:spec:ota_gain_ends``.
    * - 8
      - A dark row returns 405 fC in steady operation and 800 fC on the first
        row after a DC start. A 5-bit injection bank swung by VDD gives either
@@ -131,7 +140,9 @@ The fix column ends with the sections of the plan that carry the fix.
        search that ends on an end code fails (*Integrator*, *Pixel model*).
      - LVS of injection_bank, and spec rows injection_step (at most 10 fC),
        injection_monotonic and injection_range (at least 1.0 pC) at every
-       corner and both supplies. The row bench at every corner and the
+       corner and both supplies. LVS of the integrator, which holds the bank
+       with its eight drivers that step the selected bits from VINJ to VSS
+       (CI run at f996906). The row bench at every corner and the
        no_injection fault, which must fail spec row offset, are planned. Open
        under ``column:spec:offset`` and ``unbuilt:fault:no_injection``.
    * - 9
@@ -181,9 +192,33 @@ The fix column ends with the sections of the plan that carry the fix.
      - The settling transients of the sizing study at every condition. With
        an exact quarter of the tail the integrator settles in 4.76 µs to
        6.86 µs at Cin 30 pF and 25 kΩ, against 1.85 µs to 2.61 µs for the
-       sized tail, so the planned fault fails the settling row at every
-       corner but ff_cold (findings 29 and 31). The fault entry is planned,
-       open under ``unbuilt:fault:tail_quarter`` and ``column:spec:settling``.
+       sized tail, so the fault was expected to fail the settling row at
+       every corner but ff_cold (findings 29 and 31). The tail_quarter fault entry
+       draws 5 of the 20 fingers in the schematic and the layout, and the
+       extracted integrator then settles in 4.74 µs to 7.00 µs, so the
+       fault fails spec row settling at tt, ss_hot, ss_cold and ff_hot (CI
+       run at f996906, see *Integrator*).
+   * - 22
+     - During the transfer the AFT branch, a hold resistor and 4 pF, loads
+       the OTA, and with select switches on the summing-node side only, the
+       unused feedback units load it with 6.2 pF more. The branch forms a
+       slow mode of time constant Ch(R + 1/(gm·β)), which at 200 kΩ, ss,
+       -20 °C and Cin 30 pF lasts 1.27 µs from 8.9% of the step, so 5.7 µs
+       to 0.1%.
+     - Serious
+     - Unused feedback bits leave the output as well as the summing node.
+       The rows are judged at named hold settings, settling at Cin 30 pF at
+       25 kΩ, measured at the integrator output and the AFT hold capacitor,
+       and noise and linearity at Cin 10 pF at 200 kΩ (*Sample and hold*,
+       *Budgets*).
+     - Spec rows settling and settling_mc on the extracted integrator with a
+       bench load of a 25 kΩ res_xhigh_po and the 44.57 µm hold capacitor,
+       the later of the output and the load capacitor. The capacitor is the
+       later at every corner. The worst time is 2.60 µs, at ff_hot and
+       3.0 V, and the time at ss_cold and 3.0 V is 2.04 µs (CI run at
+       f996906). The tail_quarter fault
+       runs at the same setting. The hold stage that replaces the bench load
+       is planned, open under ``unbuilt:cell:sample_hold``.
 
 Findings of the sizing study
 ============================
@@ -288,6 +323,10 @@ row names another run. No limit or target was eased.
      - Targets settling and quarter_settling at every condition, and the
        resistor temperature table of the sizing study. The test
        sizing-temperature-factor checks the factor against its hand value.
+       Spec row settling on the extracted integrator at every corner and
+       both supplies, 2.60 µs at worst at ff_hot and 3.0 V, and the
+       tail_quarter fault, which that row catches at 8 of 10 conditions
+       (CI run at f996906).
    * - 32
      - The budget left out the precharge buffers' own noise on their bus
        lines.

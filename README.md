@@ -1,6 +1,6 @@
 # Column readout primitives
 
-This repository holds a library of Magic Tcl layout primitives for the SKY130 5 V devices used at 3.3 V (nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 and res_xhigh_po), and the reference column channel for flat-panel X-ray readout that is built from them. The channel integrates a pixel's charge in a folded-cascode integrator, samples it before and after the transfer, and drives a loaded output bus. This release holds the primitives: the common-centroid differential pair, the cascode current mirror, the binary-weighted MIM capacitor array, the transmission gate with half-size dummies and the two guard rings, with reference instances of the integrator's feedback and injection banks and of the hold switch, and the integrator's folded-cascode OTA, drawn whole from the primitives.
+This repository holds a library of Magic Tcl layout primitives for the SKY130 5 V devices used at 3.3 V (nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 and res_xhigh_po), and the reference column channel for flat-panel X-ray readout that is built from them. The channel integrates a pixel's charge in a folded-cascode integrator, samples it before and after the transfer, and drives a loaded output bus. This release holds the primitives: the common-centroid differential pair, the cascode current mirror, the binary-weighted MIM capacitor array, the transmission gate with half-size dummies and the two guard rings, with reference instances of the integrator's feedback and injection banks and of the hold switch, the integrator's folded-cascode OTA, and the integrator itself with its feedback and injection banks, reset switch and injection drivers, each drawn whole from the primitives. The integrator's settling and linearity are judged on its extracted netlist with a bench load in place of the sample-and-hold stage, which is not built yet.
 
 ## Tools
 
@@ -90,7 +90,7 @@ The parameters of each primitive and the requests that it refuses are listed in 
 | sizing | the integrator's sizing study, its decks, its choices and the sizes file that it writes |
 | signoff | the sign-off configuration, the locked specification and the open items |
 | scripts | the layout check |
-| doc | primitives, OTA, layout check, design review, sizing study, folding schemes and CI time |
+| doc | primitives, OTA, integrator, layout check, design review, sizing study, folding schemes and CI time |
 | tests | the project's own tests, with their inputs in tests/cases and planted faults in tests/faults |
 
 Everything under build/ is made from source and is never committed. The locked specification `signoff/column.limits.toml` is a copy of the project's lock and is never edited here.
