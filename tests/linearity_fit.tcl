@@ -10,22 +10,6 @@ namespace eval linearity {
     variable limit 0.1
 }
 
-proc linearity::read_file {path} {
-    if {![file exists $path]} {
-        error "no file at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc linearity::write_file {path text} {
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
-}
-
 # The bench's line that sets the charges, then its fit from "let spread ="
 # through "let error_pct =".
 proc linearity::fit_lines {text where} {
@@ -82,8 +66,8 @@ proc linearity::run {name values {fit {}}} {
         set fit [fit_lines [read_file $bench] $bench]
     }
     set here [file normalize $folder]
-    write_file $here/.spiceinit "set num_threads=1\nset numdgt=10\nset ngbehavior=hsa"
-    write_file $here/$name.sp [deck $fit $values]
+    write_file $here/.spiceinit "set num_threads=1\nset numdgt=10\nset ngbehavior=hsa\n"
+    write_file $here/$name.sp "[deck $fit $values]\n"
     set ::env(SPICE_USERINIT_DIR) $here
     if {[catch {exec ngspice -b $here/$name.sp 2>@1} output]} {
         error "ngspice failed on $name:\n$output"
@@ -171,13 +155,13 @@ set worst_cases [dict create \
     last [list [linearity::line {10 4e-3}] [expr {100 * 4e-3 * 15 / 22 / 2}]]]
 
 test fit_found {the bench holds its charges and fit in order} -body {
-    set fit [linearity::fit_lines [linearity::read_file $linearity::bench] $linearity::bench]
+    set fit [linearity::fit_lines [read_file $linearity::bench] $linearity::bench]
     list [regexp {^\s*let\s+charge\s*=} [lindex $fit 0]] [regexp {^\s*let\s+spread\s*=} [lindex $fit 1]] \
         [regexp {^\s*let\s+error_pct\s*=} [lindex $fit end]]
 } -result {1 1 1}
 
 test fit_missing {a bench without its error_pct line fails} -body {
-    set text [regsub -all -line {^\s*let\s+error_pct\s*=.*$} [linearity::read_file $linearity::bench] {}]
+    set text [regsub -all -line {^\s*let\s+error_pct\s*=.*$} [read_file $linearity::bench] {}]
     outcome {linearity::fit_lines $text copy}
 } -result "error: copy has no line 'let error_pct ='"
 
@@ -234,7 +218,7 @@ test second_route {the Tcl residual gives the hand values} -body {
 } -result {positive pass negative pass first pass last pass bow pass}
 
 test fit_without_abs {a fit that takes the largest signed residual misses the negative case} -body {
-    set fit [linearity::fit_lines [linearity::read_file $linearity::bench] $linearity::bench]
+    set fit [linearity::fit_lines [read_file $linearity::bench] $linearity::bench]
     set signed [lmap line $fit {string map {abs(residual) residual} $line}]
     if {$signed eq $fit} {
         error "the bench's fit takes no abs(residual)"

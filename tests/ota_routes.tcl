@@ -46,22 +46,6 @@ proc routes::figure {found name where} {
     return $value
 }
 
-proc routes::read_file {path} {
-    if {![file exists $path]} {
-        error "no file at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc routes::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 proc routes::case {name} {
     return [figures [read_file tests/cases/$name]]
 }
@@ -503,7 +487,7 @@ test same_point {a probe run at another operating point fails} -constraints case
 } -result {error: the probe run draws 150 uA against}
 
 test hierarchy {devices are found through a lower cell, with their brackets replaced} -body {
-    set devices [routes::devices [routes::read_file tests/cases/ota_hierarchy.spice]]
+    set devices [routes::devices [read_file tests/cases/ota_hierarchy.spice]]
     list [lmap device [routes::select $devices p source tail drain fold_a] {dict get $device path}] \
         [lmap device [routes::select $devices n drain fold_b source sink_b] {dict get $device path}] \
         [lmap device [routes::select $devices p drain tail] {dict get $device path}] \
@@ -515,7 +499,7 @@ test hierarchy_probe_names {the probe netlist writes brackets as the device path
 } -result "XMA_1_ d g s b sky130_fd_pr__pfet_g5v0d10v5 L=1\n+ W=10\n  xsink_b_0_ d g s b model"
 
 test hierarchy_no_pair {a netlist without a pair on the tail fails} -body {
-    set devices [routes::devices [routes::read_file tests/cases/ota_hierarchy.spice]]
+    set devices [routes::devices [read_file tests/cases/ota_hierarchy.spice]]
     outcome {routes::select $devices p source tail drain fold_c}
 } -result "error: no pfet with source tail and drain fold_c in ota"
 

@@ -16,6 +16,23 @@ proc refusal {script} {
     return "accepted"
 }
 
+proc read_file {path} {
+    if {![file exists $path]} {
+        error "no file at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
 # A check that returns nothing passes, one that returns words fails with them,
 # and one that stops with an error is neither.
 proc outcome {script} {

@@ -15,22 +15,6 @@ namespace eval steps {
     }
 }
 
-proc steps::read_file {path} {
-    if {![file exists $path]} {
-        error "no file at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc steps::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # ngspice carries on past an error in a control section and still exits
 # with 0, so an error line refuses the log even where the figure follows.
 # Tcl reads nan and inf as numbers, so they are refused by name.
@@ -214,7 +198,7 @@ test parse_twice {a log with the figure twice fails} -body {
 # Each bench's tran lines after the rewrite, and whether every other line
 # is left as it was.
 proc rewritten {bench} {
-    set lines [split [steps::read_file benches/$bench.sp] \n]
+    set lines [split [read_file benches/$bench.sp] \n]
     set changed [split [steps::with_step [join $lines \n] 5n] \n]
     set indices [lmap entry [steps::tran_lines $lines] {lindex $entry 0}]
     set trans [lmap index $indices {lindex $changed $index}]
@@ -243,7 +227,7 @@ test rewrite_short {a tran line without a maximum step fails} -body {
 
 test own_step {the measured transient's maximum step is the bench's step} -body {
     dict map {bench row} $steps::benches {
-        steps::maximum_step [steps::read_file benches/$bench.sp]
+        steps::maximum_step [read_file benches/$bench.sp]
     }
 } -result {settling 20n linearity 50n}
 

@@ -5,20 +5,6 @@ file delete -force $folder
 file mkdir $folder
 set root [pwd]
 
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc run {script} {
     set status [catch {uplevel 1 $script} output]
     return [list $status $output]
