@@ -27,16 +27,6 @@ proc figure {found name where} {
     return [dict get $found $name]
 }
 
-proc read_log {path} {
-    if {![file exists $path]} {
-        error "no log at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # The bench runs exactly as signoff runs it, and its figures come from the
 # log of the named run. signoff sim also exits non-zero when a row is missed,
 # so its status is not read, and a run that broke leaves no figures.
@@ -47,7 +37,7 @@ proc live_bench {root bench run arguments} {
     cd $root
     catch {exec signoff sim signoff/column.toml $bench --schematic {*}$arguments 2>@1} output
     cd $here
-    if {[catch {figures [read_log $log]} found]} {
+    if {[catch {figures [read_file $log]} found]} {
         error "signoff sim $bench left no figures: $found\n$output"
     }
     return $found
@@ -161,7 +151,7 @@ test figure_garbled {a figure line without a number is an error} -body {
 } -result "error: unparsed figure line 'offset_mv = failed'"
 
 test log_missing {a run without a log is an error} -body {
-    outcome {read_log $folder/none/run.log}
-} -result "error: no log at build/tests/bench_checks/none/run.log"
+    outcome {read_file $folder/none/run.log}
+} -result "error: no file at build/tests/bench_checks/none/run.log"
 
 finish bench_checks
